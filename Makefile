@@ -1,0 +1,51 @@
+# rawtrack build and checks. `make check` is the test command; `make demo` runs the S/H on a sine.
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+LEAVES := bootsw sampler ota cmfb core bias phases
+CELLS := bootsw sampler core bias phases
+SOURCES := $(LEAVES:%=xschem/devices/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv schematics netlist test check demo clean
+
+all: netlist
+
+venv: $(VENV)/done
+$(VENV)/done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy matplotlib
+	touch $@
+
+# schematics and symbols typed out from the device lists
+schematics: $(SOURCES) xschem/place.py
+	python3 xschem/place.py $(SOURCES)
+
+# xschem netlists of the listed cells, each with the cells below it
+netlist: schematics
+	mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o ../build/netlist $$cell.sch >/dev/null || exit 1; \
+	  test -s ../build/netlist/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
+	done
+
+test: venv
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+check: venv netlist test
+	@git diff --quiet -- xschem || { echo "xschem/: committed schematics differ from their device lists"; git --no-pager diff --stat -- xschem; exit 1; }
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+demo: venv netlist
+	signoff sim signoff/rawtrack.toml sfdr --corner tt
+	python3 benches/demo_plot.py build/signoff/rawtrack.sim.sfdr/spec/sfdr/tt build/demo.png
+
+clean:
+	rm -rf build

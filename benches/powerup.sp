@@ -1,0 +1,41 @@
+* powerup: output common mode from a supply ramp, clocks running, sampled once a period
+.param vcm = 0.9
+
+.include $ROOT/netlist/rawtrack.spice
+
+Vdd vdd 0 PWL(0 0 5u {vdd})
+.include $ROOT/benches/dut.inc
+
+.include $ROOT/benches/clocks.inc
+* reset released 2 us after the supply is up
+Vrst rst_ns 0 PWL(0 0 7u 0 7.001u {vdd})
+Vip vips 0 {vcm}
+Vin vins 0 {vcm}
+
+.control
+set num_threads=1
+save outp outn
+tran 2n 45u 0 5n
+
+* output common mode at the ADC instant of periods 5 to 44; the supply is up at 5 us
+let count = 40
+let cm = vector(40)
+let k = 0
+while k < count
+  let instant = 5.955u + k * 1u
+  meas tran sample find v(outp) at=$&instant
+  meas tran sample_n find v(outn) at=$&instant
+  let cm[k] = (sample + sample_n) / 2
+  let k = k + 1
+end
+
+let instant = 5.955u + vector(40) * 1u
+set wr_vecnames
+set wr_singlescale
+setplot new
+let instant = tran1.instant
+let cm = tran1.cm
+let ready = instant * 0 + 5u
+wrdata powerup_samples.txt instant cm ready
+.endc
+.end
