@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=in}
+L 4 -80 0 -60 0 {}
+T {iref} -55 -6 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vbp dir=out}
+L 4 60 0 80 0 {}
+T {vbp} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vbpc dir=out}
+L 4 60 20 80 20 {}
+T {vbpc} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vbn dir=out}
+L 4 60 40 80 40 {}
+T {vbn} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=vbnc dir=out}
+L 4 60 60 80 60 {}
+T {vbnc} 55 54 0 1 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=vbcm dir=out}
+L 4 60 80 80 80 {}
+T {vbcm} 55 74 0 1 0.2 0.2 {}
+B 5 77.5 97.5 82.5 102.5 {name=vcmo dir=out}
+L 4 60 100 80 100 {}
+T {vcmo} 55 94 0 1 0.2 0.2 {}
+B 5 77.5 117.5 82.5 122.5 {name=vcmi dir=out}
+L 4 60 120 80 120 {}
+T {vcmi} 55 114 0 1 0.2 0.2 {}
+B 5 77.5 137.5 82.5 142.5 {name=vdd dir=inout}
+L 4 60 140 80 140 {}
+T {vdd} 55 134 0 1 0.2 0.2 {}
+B 5 77.5 157.5 82.5 162.5 {name=vss dir=inout}
+L 4 60 160 80 160 {}
+T {vss} 55 154 0 1 0.2 0.2 {}
+T {@symname} -30 185 0 0 0.25 0.25 {}
+T {@name} -30 -40 0 0 0.25 0.25 {}

@@ -1,0 +1,69 @@
+* wide-swing cascode bias and common-mode references
+.subckt bias iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd vss
+*.PININFO iref:I vbp:O vbpc:O vbn:O vbnc:O vbcm:O vcmo:O vcmi:O vdd:B vss:B
+
+* sink replica, 10 uA
+XM1 yn iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=18.67 nf=1 ad=5.4143 as=5.4143 pd=37.92 ps=37.92
+* cascode replica at 10 uA
+XM2 iref vbnc yn vss sky130_fd_pr__nfet_01v8 L=2 W=26.67 nf=5 ad=4.6406 as=4.6406 pd=33.744 ps=33.744
+
+* RC copies, no DC error
+XR1 iref vbn vss sky130_fd_pr__res_high_po_0p35 L=50
+XR2 iref vbcm vss sky130_fd_pr__res_high_po_0p35 L=50
+XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XC2 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* vbp branch sink, one sink finger
+XM3 vbp iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* source replica, two fingers, 7.5 uA
+XM4 pu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=11.5 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
+* cascode replica, well on source
+XM5 vbp vbpc pu pu sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* vbpc branch sink, one sink finger
+XM6 vbpc iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* triode, source VSD vdsat+0.1
+XM7 pw vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascode replica diode, well on source
+XM8 vbpc vbpc pw pw sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* vbnc branch source, cascoded, 7.5 uA
+XM9 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=11.5 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
+XM10 vbnc vbpc nu nu sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* cascode replica diode, 7.5 uA
+XM11 vbnc vbnc zn vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* triode, sink VDS vdsat+0.08
+XM12 zn vbnc vss vss sky130_fd_pr__nfet_01v8 L=7 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* like 100 kOhm units, 2 uA
+XR3 vss r1 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR4 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR5 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR6 r3 vcmo vss sky130_fd_pr__res_high_po_0p35 L=100
+XR7 vcmo r5 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR8 r5 r6 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR9 r6 rref vss sky130_fd_pr__res_high_po_0p35 L=100
+XR10 rref r8 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR11 r8 vdd vss sky130_fd_pr__res_high_po_0p35 L=100
+
+* tail replica, one tail finger
+XM13 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=5.75 nf=1 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
+* pair replica diode, 15 nA/um
+XM14 vcmi vcmi cs cs sky130_fd_pr__pfet_01v8 L=0.5 W=248 nf=62 ad=35.96 as=37.12 pd=265.98 ps=274.56
+
+* error pair holds cs at rref
+XM15 o1 cs ta vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM16 d1 rref ta vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* one sink finger, 7.5 uA tail
+XM17 ta iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* lvt loads keep pair in saturation
+XM18 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM19 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dominant pole, about 1 pF
+XC3 o1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
+* weak-inversion follower, 1/gm 1.2k
+XM20 vdd o1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* five sink fingers, 37.5 uA
+XM21 vcmi iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=70 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
+.ends
