@@ -1,5 +1,5 @@
 * the assembly's blocks but the phase drivers, with probes at the OTA inputs and at the CMFB
-* node, and DC paths for the nodes that float in hold (params: vdd vcm rdc lv_*)
+* node (params: vdd vcm)
 
 Xbias iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd 0 bias
 Xswip vip bp_p p1d p1d_b vdd 0 bootsw
@@ -16,24 +16,6 @@ Vprobe_c cmfb_ota cmfb dc 0 ac 0
 Iprobe_p 0 xp_ota dc 0 ac 0
 Iprobe_n 0 xn_ota dc 0 ac 0
 Iprobe_c 0 cmfb_ota dc 0 ac 0
-
-* across Cs, Cc and the flip switches' boost capacitors, and to a level each
-Rdc_xp xp bp_p {rdc}
-Rdc_xn xn bp_n {rdc}
-Rdc_cp cmfb outp {rdc}
-Rdc_cn cmfb outn {rdc}
-Rdc_bp xswfp.top bp_p {rdc}
-Rdc_bn xswfn.top bp_n {rdc}
-Rlv_xp xp lv_xp {rdc}
-Rlv_xn xn lv_xn {rdc}
-Rlv_c cmfb lv_c {rdc}
-Rlv_bp xswfp.top lv_bp {rdc}
-Rlv_bn xswfn.top lv_bn {rdc}
-Vlv_xp lv_xp 0 {lv_xp}
-Vlv_xn lv_xn 0 {lv_xn}
-Vlv_c lv_c 0 {lv_c}
-Vlv_bp lv_bp 0 {lv_bp}
-Vlv_bn lv_bn 0 {lv_bn}
 
 * supply, reference, inputs at the common mode, ADC load
 Vdd vdd 0 {vdd}

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Sampled noise estimate from .noise (command bench). ngspice has no periodic noise analysis
+and its devices are silent in a transient, so the estimate adds two stationary analyses: the
+noise across the sampling capacitors in track, integrated over all frequencies (what the top
+plates freeze when p1e opens), and the noise of the held differential output in hold."""
+import math
+import os
+import re
+import sys
+
+from operating import LIMIT, BenchError, corner_params, operating_point, run, small_signal
+
+BAND = "dec 20 1k 100g"
+
+
+def integrated(text):
+    match = re.search(r"^onoise_total = (\S+)$", text, re.M)
+    if not match:
+        raise BenchError("no integrated output noise")
+    return float(match.group(1))
+
+
+def phase_noise(folder, params, phase, probe):
+    levels, worst, report = operating_point(folder, params, phase)
+    print("\n".join(report))
+    if worst > LIMIT:
+        raise BenchError(f"the {phase} operating point is more than 10 mV from the transient")
+    control = ["option sparse", "alter @vip[acmag] = 1", f"noise {probe} vip {BAND}", "setplot noise2",
+               'echo "onoise_total = $&onoise_total"']
+    return integrated(run(folder, f"noise_{phase}", params, small_signal(phase, levels) + BODY[phase], control))
+
+
+BODY = {
+    # the differential voltage across the two sampling capacitors
+    "track": ["Bcaps caps 0 v = v(bp_p) - v(xp) - v(bp_n) + v(xn)"],
+    "hold": [],
+}
+PROBE = {"track": "v(caps)", "hold": "v(outp,outn)"}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    params = corner_params()
+    track = phase_noise(folder, params, "track", PROBE["track"])
+    hold = phase_noise(folder, params, "hold", PROBE["hold"])
+    print(f"vn_track_uvrms = {track * 1e6:.2f}")
+    print(f"vn_hold_uvrms = {hold * 1e6:.2f}")
+    print(f"vn_uvrms = {math.hypot(track, hold) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

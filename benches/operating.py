@@ -1,0 +1,139 @@
+"""Operating points of the clocked assembly in one phase, for small-signal benches (loop, noise).
+
+A transient runs the blocks from the bench clocks through the phase drivers, and gives each
+node's value at an instant of the chosen phase. The small-signal decks then hold the switch
+controls at that phase's levels (the phase drivers' latches have no defined DC state). Nodes
+that float in that phase get a noiseless DC path across their capacitor and to a level, and the
+levels are corrected until the operating point equals the transient's.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ASSEMBLY = ROOT / "benches" / "assembly.cir"
+LIMIT = 10e-3
+PASSES = 6
+
+CLOCKED = ["Xphases phi1 phi2 rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd 0 phases",
+           "Vphi1 phi1 0 PULSE(0 {vdd} 0 1n 1n 449n 1u)",
+           "Vphi2 phi2 0 PULSE(0 {vdd} 475n 1n 1n 499n 1u)",
+           "Vrst rst_n 0 PWL(0 0 990n 0 991n {vdd})"]
+
+HIGH, LOW = "{vdd}", 0
+# for each phase: the instant, the control levels, and the floating nodes with the nodes across
+# their capacitors
+PHASES = {
+    "hold": {
+        "instant": 2.955e-6,
+        "controls": {"p1e": LOW, "p1e_b": HIGH, "p1d": LOW, "p1d_b": HIGH, "p1": LOW,
+                     "p1_b": HIGH, "p2": HIGH, "p2_b": LOW, "init": LOW},
+        "floating": {"xp": ["bp_p"], "xn": ["bp_n"], "cmfb": ["outp", "outn"],
+                     "xswfp.top": [], "xswfn.top": []},
+    },
+    "track": {
+        "instant": 2.440e-6,
+        "controls": {"p1e": HIGH, "p1e_b": LOW, "p1d": HIGH, "p1d_b": LOW, "p1": HIGH,
+                     "p1_b": LOW, "p2": LOW, "p2_b": HIGH, "init": LOW},
+        "floating": {"cmfb": ["outp", "outn"], "xswip.top": [], "xswin.top": []},
+    },
+}
+COMPARED = ["xp", "xn", "cmfb", "outp", "outn", "bp_p", "bp_n"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(folder, name, params, body, control):
+    """Writes and runs one deck on the corner's models and the cells; returns its output."""
+    lines = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".param {key}={value:.9g}" for key, value in params.items()]
+    lines += [f".include {ASSEMBLY}"] + list(body)
+    lines += [".control", "set num_threads=1"] + list(control) + [".endc", ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*Error|failed!", text, re.M):
+        raise BenchError(f"ngspice failed in {name}.sp; see {name}.log")
+    return text
+
+
+def values(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^value {re.escape(name)} = (\S+)$", text, re.M)
+        if not match:
+            raise BenchError(f"no value for {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def nodes_of(phase):
+    return COMPARED + [node for node in PHASES[phase]["floating"] if node not in COMPARED]
+
+
+def transient_point(folder, params, phase):
+    nodes = nodes_of(phase)
+    control = ["save " + " ".join(nodes), "tran 1n 3u"]
+    for index, node in enumerate(nodes):
+        control += [f"meas tran h{index} find v({node}) at={PHASES[phase]['instant']}",
+                    f'echo "value {node} = $&h{index}"']
+    return values(run(folder, f"{phase}_transient", params, CLOCKED, control), nodes)
+
+
+def dc_paths(phase, levels):
+    """Noiseless resistors across each floating node's capacitors and to its level."""
+    lines = []
+    for number, (node, others) in enumerate(PHASES[phase]["floating"].items()):
+        for index, other in enumerate(others):
+            lines.append(f"Rdc{number}_{index} {node} {other} 100Meg noisy=0")
+        lines.append(f"Rlv{number} {node} lv{number} 100Meg noisy=0")
+        lines.append(f"Vlv{number} lv{number} 0 {levels[node]:.9g}")
+    return lines
+
+
+def controls(phase):
+    return [f"Vphase_{net} {net} 0 {level}" for net, level in PHASES[phase]["controls"].items()]
+
+
+def corrected(phase, target, op, levels):
+    """One correction of each level, so that its node moves onto its transient value."""
+    updated = {}
+    for node, others in PHASES[phase]["floating"].items():
+        weight = len(others) + 1
+        if levels is None:
+            updated[node] = weight * target[node] - sum(target[other] for other in others)
+        else:
+            updated[node] = levels[node] + weight * (target[node] - op[node])
+    return updated
+
+
+def operating_point(folder, params, phase):
+    """The levels that put the small-signal deck at the phase's transient point, and a report."""
+    target = transient_point(folder, params, phase)
+    nodes = nodes_of(phase)
+    levels = corrected(phase, target, None, None)
+    for number in range(PASSES):
+        body = controls(phase) + dc_paths(phase, levels)
+        control = ["op"] + [f'echo "value {node} = $&v({node})"' for node in nodes]
+        op = values(run(folder, f"{phase}_op{number}", params, body, control), nodes)
+        if max(abs(op[node] - target[node]) for node in PHASES[phase]["floating"]) < 1e-4:
+            break
+        levels = corrected(phase, target, op, levels)
+    report = [f"{phase} point {node}: op {op[node]:.5f} V, transient {target[node]:.5f} V" for node in nodes]
+    worst = max(abs(op[node] - target[node]) for node in nodes)
+    return levels, worst, report
+
+
+def small_signal(phase, levels):
+    """The deck body for AC or noise runs at the phase's operating point."""
+    return controls(phase) + dc_paths(phase, levels)
+
+
+def corner_params():
+    return {"vdd": float(os.environ["SIGNOFF_VDD"]), "vcm": float(os.environ.get("SIGNOFF_VCM", "0.9"))}
