@@ -9,8 +9,9 @@ XM2 iref vbnc yn vss sky130_fd_pr__nfet_01v8 L=2 W=26.67 nf=5 ad=4.6406 as=4.640
 
 * RC copies, no DC error
 XR1 iref vbn vss sky130_fd_pr__res_high_po_0p35 L=50
-XR2 iref vbcm vss sky130_fd_pr__res_high_po_0p35 L=50
 XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* 5 kOhm, recovers init share fast
+XR2 iref vbcm vss sky130_fd_pr__res_high_po_0p35 L=5
 XC2 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * vbp branch sink, one sink finger
@@ -35,12 +36,12 @@ XM11 vbnc vbnc zn vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21
 * triode, sink VDS vdsat+0.08
 XM12 zn vbnc vss vss sky130_fd_pr__nfet_01v8 L=7 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* like 100 kOhm units, 2 uA
+* like 100 kOhm units, tap 4/9
 XR3 vss r1 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR4 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR5 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=100
-XR6 r3 vcmo vss sky130_fd_pr__res_high_po_0p35 L=100
-XR7 vcmo r5 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR6 r3 tap vss sky130_fd_pr__res_high_po_0p35 L=100
+XR7 tap r5 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR8 r5 r6 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR9 r6 rref vss sky130_fd_pr__res_high_po_0p35 L=100
 XR10 rref r8 vss sky130_fd_pr__res_high_po_0p35 L=100
@@ -66,4 +67,77 @@ XC3 o1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XM20 vdd o1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * five sink fingers, 37.5 uA
 XM21 vcmi iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=70 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
+
+* vcmo buffer: lvt pair, weak inversion
+XM22 bo tap bt vss sky130_fd_pr__nfet_01v8_lvt L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XM23 bd vcmo bt vss sky130_fd_pr__nfet_01v8_lvt L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+* 3 uA tail, 1.5 sink units
+XM24 bt iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+* mirror load, 1.5 uA a finger
+XM25 bd bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM26 bo bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* output at load density, 12 uA
+XM27 vcmo bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* 12 uA sink, takes 10 uA push
+XM28 vcmo iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=22.38 nf=6 ad=3.2451 as=4.3268 pd=24.12 ps=32.16
+* output-off sense, 1/8 copy
+XM29 x bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.1 uA, trips below 0.8 uA
+XM30 x iref vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter drives the clamp
+XM31 y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM32 y x vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamp sinks the init dump
+XM33 vcmo y vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller cap, 2.7 MHz unity gain
+XC4 bz vcmo sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* zero resistor, 22 kOhm, phase lead
+XR12 bo bz vss sky130_fd_pr__res_high_po_0p35 L=22
+* 1.85 pF keeps 0 pF stable
+XC5 vcmo vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* vbp kickback, 1.85 pF
+XC6 vbp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* vbpc kickback, 1.85 pF
+XC7 vbpc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* vbn kickback, 3.7 pF more
+XC8 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC9 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* vbcm refresh dumps, 11 pF more
+XC10 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC11 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC12 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC13 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC14 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC15 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* vbnc cascode kickback, 44 pF
+XC16 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC17 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC18 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC19 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC20 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC21 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC22 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC23 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC24 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC25 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC26 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC27 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC28 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC29 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC30 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC31 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC32 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC33 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC34 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC35 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC36 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC37 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC38 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XC39 vbnc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 .ends
