@@ -22,8 +22,9 @@ CLOCKED = ["Xphases phi1 phi2 rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd
            "Vrst rst_n 0 PWL(0 0 990n 0 991n {vdd})"]
 
 HIGH, LOW = "{vdd}", 0
-# for each phase: the instant, the control levels, and the floating nodes with the nodes across
-# their capacitors
+# For each phase: the instant, the control levels, and the floating nodes with the nodes across
+# their capacitors. The common-mode loop pins cmfb at the value that balances the OTA's currents,
+# so its level steers the output common mode instead, and is set to put outp on its target.
 PHASES = {
     "hold": {
         "instant": 2.955e-6,
@@ -101,15 +102,29 @@ def controls(phase):
     return [f"Vphase_{net} {net} 0 {level}" for net, level in PHASES[phase]["controls"].items()]
 
 
-def corrected(phase, target, op, levels):
-    """One correction of each level, so that its node moves onto its transient value."""
+STEERED = {"cmfb": ("outp", -0.5)}
+
+
+def first_levels(phase, target):
+    """Levels that put each floating node at its target if only its own resistors acted."""
+    levels = {}
+    for node, others in PHASES[phase]["floating"].items():
+        levels[node] = (len(others) + 1) * target[node] - sum(target[other] for other in others)
+    return levels
+
+
+def corrected(phase, target, history):
+    """Secant step on each level from its last two passes; a node that the rest of the circuit
+    also pulls (cmfb through the common-mode loop) moves less than its resistors alone say."""
+    (old_levels, old_op), (levels, op) = history[-2:] if len(history) > 1 else (history[0], history[0])
     updated = {}
     for node, others in PHASES[phase]["floating"].items():
-        weight = len(others) + 1
-        if levels is None:
-            updated[node] = weight * target[node] - sum(target[other] for other in others)
-        else:
-            updated[node] = levels[node] + weight * (target[node] - op[node])
+        watched, slope = STEERED.get(node, (node, 1 / (len(others) + 1)))
+        if len(history) > 1 and abs(levels[node] - old_levels[node]) > 1e-6:
+            measured = (op[watched] - old_op[watched]) / (levels[node] - old_levels[node])
+            if 1e-3 < abs(measured) < 2 and measured * slope > 0:
+                slope = measured
+        updated[node] = levels[node] + (target[watched] - op[watched]) / slope
     return updated
 
 
@@ -117,14 +132,17 @@ def operating_point(folder, params, phase):
     """The levels that put the small-signal deck at the phase's transient point, and a report."""
     target = transient_point(folder, params, phase)
     nodes = nodes_of(phase)
-    levels = corrected(phase, target, None, None)
+    levels = first_levels(phase, target)
+    history = []
     for number in range(PASSES):
         body = controls(phase) + dc_paths(phase, levels)
         control = ["op"] + [f'echo "value {node} = $&v({node})"' for node in nodes]
         op = values(run(folder, f"{phase}_op{number}", params, body, control), nodes)
-        if max(abs(op[node] - target[node]) for node in PHASES[phase]["floating"]) < 1e-4:
+        history.append((levels, op))
+        watched = [STEERED.get(node, (node, 0))[0] for node in PHASES[phase]["floating"]]
+        if max(abs(op[node] - target[node]) for node in watched) < 1e-4:
             break
-        levels = corrected(phase, target, op, levels)
+        levels = corrected(phase, target, history)
     report = [f"{phase} point {node}: op {op[node]:.5f} V, transient {target[node]:.5f} V" for node in nodes]
     worst = max(abs(op[node] - target[node]) for node in nodes)
     return levels, worst, report
