@@ -1,0 +1,93 @@
+# rawtrack
+
+rawtrack is a differential bootstrapped sample-and-hold in SKY130 (1.8 V devices) for the
+housekeeping SAR ADC of a power-management chip. It samples divided-down rail and battery
+voltages at 1 MS/s: up to 1.0 Vpp differential around a common mode of 0.8 to 1.0 V, driven
+through 1 kOhm per side, held at the output common mode vcmo into the ADC's 2 pF per side, from
+a 1.62 to 1.98 V supply over -40 to 125 C. The input-referred offset sigma is at most 0.8 mV
+with no trim.
+
+The amplifier is what sets it apart. A five-transistor OTA loses accuracy because its mirror
+devices see different drain voltages, so its systematic offset moves with the operating point.
+rawtrack's OTA is a fully differential folded cascode in which no device is diode-connected on
+one side only, so that error does not arise. Its pfet_01v8 input pair runs in weak inversion
+(1,000 um2 a side), while its cascoded NMOS sinks and PMOS sources run in strong inversion. The
+sinks' and sources' threshold mismatch then reaches the input scaled by gm_n/gm_p and gm_s/gm_p,
+and the random offset is sized term by term from the four-term offset expression.
+
+## Block diagram
+
+```
+ phi1 phi2 rst_n          iref (10 uA into the pin)
+   |    |    |               |
+ +-v----v----v-+       +-----v------+  vbp vbpc vbn vbnc vbcm
+ |   phases    |       |    bias    |  vcmo = 4/9 vdd (buffered)
+ +-------------+       +------------+  vcmi (pair replica, buffered)
+  p1e p1d p1 p2 init          |
+       |                      |
+ vip --+--[bootsw p1d]--bp_p--||--xp--+  Cs 6 pF      +--------------+
+       |                 |  (Cs)      +-- inn         |  core        |--+-- outp -- 2 pF
+       |                 +--[bootsw p2]------------ outp  ota + cmfb |  |
+ vin --+--[bootsw p1d]--bp_n--||--xn--+-- inp         |              |--+-- outn -- 2 pF
+                         |            top plates to   +--------------+
+                         +--[bootsw p2]---- outn      vcmi in p1e; outputs shorted in p1
+```
+
+In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
+the sampling capacitors Cs, whose top plates (the OTA inputs xp and xn) are tied to vcmi; the OTA
+outputs are shorted and the CMFB refreshes. At the end of sampling p1e opens the top-plate
+switches first, so the sampled charge is frozen at a fixed potential and the sampling instant
+does not depend on the signal; p1d opens the input switches 1 to 5 ns later. In hold (p2) each
+bottom plate flips onto its own OTA output through another bootstrapped switch. The loop drives
+xp - xn to zero, so outp - outn equals the sampled vip - vin by charge conservation, plus the
+OTA's offset divided by the feedback factor, with no trim.
+
+| block | source | ports |
+|---|---|---|
+| rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n iref valid vdd vss |
+| bootsw (x4) | xschem/bootsw.sch | in out en en_b vdd vss |
+| sampler | xschem/sampler.sch | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
+| core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
+| bias | xschem/bias.sch | iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd vss |
+| phases | xschem/phases.sch | phi1 phi2 run p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd vss |
+
+Until the sequencer exists, rst_n drives the phase drivers' run input, the phase drivers make
+init (the CMFB preset) while run is low, and valid is held low; the benches wait a fixed number
+of periods instead. The core's cmfb and cmfb_in pins are joined in the assembly and kept apart in
+the cell so that the loop bench can open the common-mode loop.
+
+Each leaf cell is written as a device list in xschem/devices/, with the reason for each size in
+a short comment above the device. xschem/place.py types out the cell's xschem schematic and
+symbol from that list (labelled pins, no drawn wires), and the simulated netlists are xschem's
+own, made by `make netlist`. The phase drivers' four output-driver groups were typed out once by
+a short script that was not kept.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+```
+make demo     # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
+make check    # the test command: netlists from source, unit tests, `signoff run` on each configuration in signoff/
+```
+
+Both set themselves up on a fresh machine (a Python venv with numpy and matplotlib in build/),
+and .ci/run installs its apt packages and calls `make check`. They need the tools of this
+machine on PATH: ngspice, xschem, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's
+sign-off tool. signoff judges every row of signoff/rawtrack.toml (which includes the locked
+limits in signoff/rawtrack.limits.toml) at the corners tt, ss_cold, ss_hot and ff_hot, and its
+last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on signoff/pending, which `make check` prints at the end.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, their device lists (devices/) and place.py |
+| netlist/ | the hand-written assembly |
+| benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus |
+| signoff/ | rawtrack.toml (benches, cells, the project's own rows), the locked limits, pending |
+| tests/ | unit tests of the measurement scripts |
+| docs/ | review.md (design-review findings and their tests), failures.md |
