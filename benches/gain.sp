@@ -26,7 +26,7 @@ xcore inp inn outp outn cm cm vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init v
 .control
 set num_threads=1
 save outp outn
-dc vid -1.5m 1.5m 0.5u
+dc vid -0.6m 0.6m 2u
 let vod = v(outp) - v(outn)
 let gain = deriv(vod)
 * edges: each output 0.25 V off vcmo

@@ -7,6 +7,10 @@ XM1 yn iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=18.67 nf=1 ad=5.4143 as=5.4143
 * cascode replica at 10 uA
 XM2 iref vbnc yn vss sky130_fd_pr__nfet_01v8 L=2 W=26.67 nf=5 ad=4.6406 as=4.6406 pd=33.744 ps=33.744
 
+* iref path while vdd is low: the cascode is off until vbnc is up, the source
+* then charges iref (1 kV in the bench). Off at bias: VGS 0.35 to 0.55 V, 1/64 XM1's W/L
+XM40 iref iref yn vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * RC copies, no DC error
 XR1 iref vbn vss sky130_fd_pr__res_high_po_0p35 L=50
 XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -78,17 +82,17 @@ XM25 bd bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58
 XM26 bo bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * output at load density, 12 uA
 XM27 vcmo bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* 12 uA sink, takes 10 uA push
-XM28 vcmo iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=22.38 nf=6 ad=3.2451 as=4.3268 pd=24.12 ps=32.16
-* output-off sense, 1/8 copy
-XM29 x bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 0.1 uA, trips below 0.8 uA
-XM30 x iref vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter drives the clamp
-XM31 y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM32 y x vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clamp sinks the init dump
-XM33 vcmo y vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* class-AB sink: N (Ib - Ip/8), N 12, Ib 2.5 uA; 12 uA at rest, 30 uA with the PMOS off
+XM28 vcmo gn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=18 nf=12 ad=2.61 as=3.045 pd=21.48 ps=25.06
+* its diode, Iq/12 = 1 uA at rest
+XM33 gn gn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Ib, 2.5 uA: 3.83/5.75 of a source finger
+XM32 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=3.83 nf=1 ad=1.1107 as=1.1107 pd=8.24 ps=8.24
+* output sense, 1/8 copy, 1.5 uA at rest
+XM29 sn bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* takes Ip/8 back out of gn
+XM30 sn sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 gn sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller cap, 2.7 MHz unity gain
 XC4 bz vcmo sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1

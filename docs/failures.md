@@ -20,3 +20,39 @@ that showed them.
 5. **A plain 1 TOhm across Cc did not set the CMFB node's DC point at 125 C**, because the off
    lvt switches leak more than that. Fix: the loop bench corrects the DC level of each floating
    node until the operating point equals the hold transient's (benches/loop.py).
+
+## Bootstrapped switch and sampler
+
+6. **At ff_hot the boosted gate drooped 0.1 V within the 480 ns on-time** at high inputs, so Ron
+   varied by 11 %. Hot subthreshold leakage through the discharge stack and the precharge pfet
+   was the cause. Fix: L = 0.5 um for the discharge device and the precharge pfet; the gate now
+   falls 28 mV over the on-time and Ron varies 6.4 % at ff_hot.
+7. **After that fix the discharge cascode's midpoint crept up to 2.04 V while on**, because the
+   lower device now leaked less than the cascode, which put 2.04 V across it. Fix: a small nfet
+   gated by en (XM11) holds the midpoint near vdd while on; the worst voltage on it is 1.98 V.
+8. **A first tracking bench with an unlimited ideal amplifier railed** once p1 opened and pulled
+   the top plates below ground at the flip, where the top-plate switches turned on and lost
+   charge. Fix: a current-limited bench transconductor. The real OTA's top-plate dip at the flip
+   is what the whole-circuit benches now show.
+
+## Bias and the assembly
+
+9. **The CMFB preset pulled vcmo from 0.80 V to 1.155 V** in the first whole-circuit step run
+   at tt. While init is high the CMFB's init switches tie the OTA outputs to vcmo, and the OTA's
+   small common-mode current imbalance flowed into the 220 kOhm divider. Cc was preset wrong, the
+   output common mode sat at 1.1 to 1.3 V for the next periods, and settling (363 to 540 ns) and
+   the held error (-8 mV) failed. Fix: vcmo is buffered, and the bias lines are decoupled against
+   the refresh capacitors' charge at each p2 edge. Settling is now 47 to 51 ns at tt.
+10. **The buffer's first output stage could only sink its 12 uA bias** and left vcmo at 0.92 V
+    after init at ss_hot. A switching clamp added for it made the power-up run stop with
+    "timestep too small" at tt (vcm 1.0 V) and crawl at ss_cold; it is being replaced by a
+    linear stage that sinks and sources (see the README's results for the state of the
+    power-up row).
+11. **The loop bench's operating point came out in the sampling state**: the phase drivers'
+    latches have no defined DC state, and a .nodeset on their outputs did not hold. Fix: the
+    transient runs the phase drivers, and the small-signal decks hold the switch controls at the
+    phase's levels.
+12. **The loop bench could not match cmfb to the transient in track at ss_cold** (1.4 mV off,
+    the outputs 12 mV off): the common-mode loop pins cmfb at the value that balances the OTA's
+    currents, so its DC level steers the output common mode instead. Fix: that level is now set
+    to put the outputs on their transient value, with a secant step.
