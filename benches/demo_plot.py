@@ -31,7 +31,7 @@ def main(folder, png):
 
     amplitudes = np.abs(np.fft.rfft(held)) * 2 / len(held)
     level = 20 * np.log10(np.maximum(amplitudes, 1e-12) / amplitudes[SFDR_BIN])
-    bottom.stem(np.arange(len(level)), level, basefmt=" ")
+    bottom.stem(np.arange(len(level)), level, basefmt=" ", bottom=-140)
     bottom.set_ylim(-140, 5)
     bottom.set_xlabel("bin")
     bottom.set_ylabel("dBc")

@@ -64,7 +64,41 @@ a short script that was not kept.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.687 mV | tt only | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | below 0.001 uV | 0.0002 uV, ss_cold | met (schematic; the row asks for the extracted core) |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 50.3 ns | 65.7 ns, ss_hot | met (schematic; the row asks for the extracted core) |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 98.7 dB | 89.4 dB, ss_hot | met |
+| phase margin, differential hold loop | >= 60 deg | 72.0 deg | 70.1 deg, ss_cold | met |
+| phase margin, common-mode loop | >= 60 deg | 90.1 deg | 88.5 deg, ss_cold | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0016 mV, ff_hot | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 213.7 uA | tt only | met |
+| power-up: output common mode within 2 mV | <= 50 us | 4.96 us | 28.96 us, ss_cold | met |
+| model against transistors, slow ramp | <= 0.5 mV | | | not built (pending) |
+| logic bench, flow violations and slack | 0, >= 0 ns | | | not built (pending) |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | | | not built (pending) |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 126.1 uV | 149.0 uV, ff_hot | missed at tt, ss_hot and ff_hot (gates nothing; listed) |
+
+The project's own rows, at every corner:
+
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | 75.4 mV | 52.7 mV, ss_hot | met |
+| OTA open-loop gain, centre | >= 72 dB | 76.2 dB | 74.9 dB, ss_cold | met |
+| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | 75.0 dB | 66.0 dB, ss_hot | met |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | 179.5 Ohm | 288.5 Ohm, ss_hot | met |
+| held output minus sampled input at +-0.5 V | within 0.5 mV | -0.17 mV | -0.43 mV, ff_hot | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 71.4 ns; 86.5 dB; 70.0 and 87.9 deg; 28.96 us | met |
+| held output common mode, 0.8 V within 20 mV | 0.78 to 0.82 V | 0.797 V | 0.720 V, ss_cold; 0.872 V, ff_hot | missed (listed: vcmo is 4/9 vdd) |
+
+Every figure above is from the schematic (no layout is drawn yet) and was printed by the
+`make check` run of 2026-12-25 on commit dfcc7da, in a clean clone on this 8-core machine. That
+run took 4 min 35 s of wall time (32 min of CPU), against the 30 minutes aimed at. The offset
+figure is above the 0.56 mV that the plan budgeted; an earlier 30-sample run at tt, with the
+previous cut of the bias block, gave 0.566 mV, and the cause of the difference has not been
+looked into. docs/demo.png shows the sfdr bench's run at tt from `make demo`: the held samples follow
+the input, and its 64-sample spectrum gives 98.7 dB.
 
 ## Commands
 
