@@ -44,10 +44,13 @@ that showed them.
    the held error (-8 mV) failed. Fix: vcmo is buffered, and the bias lines are decoupled against
    the refresh capacitors' charge at each p2 edge. Settling is now 47 to 51 ns at tt.
 10. **The buffer's first output stage could only sink its 12 uA bias** and left vcmo at 0.92 V
-    after init at ss_hot. A switching clamp added for it made the power-up run stop with
-    "timestep too small" at tt (vcm 1.0 V) and crawl at ss_cold; it is being replaced by a
-    linear stage that sinks and sources (see the README's results for the state of the
-    power-up row).
+    after init at ss_hot. A switching clamp added for it oscillated under a sustained push, and the
+    power-up run then stopped with "timestep too small" at tt (vcm 1.0 V) and crawled at ss_cold.
+    The clamp was not the cause of the stop: with vdd at 0 nothing in the bias cell took iref, so
+    the bench's 10 uA charged iref, vbn and vbcm to about 930 V, which fell to 0.7 V at once when
+    the cascode replica turned on at 1.6 us. Fix: a small diode-connected nfet (XM40) carries iref
+    while the cascode is off and is off at bias; the clamp was replaced by a linear class-AB sink
+    that follows a 1/8 copy of the output PMOS. Power-up now settles in 5 to 29 us.
 11. **The loop bench's operating point came out in the sampling state**: the phase drivers'
     latches have no defined DC state, and a .nodeset on their outputs did not hold. Fix: the
     transient runs the phase drivers, and the small-signal decks hold the switch controls at the
@@ -56,3 +59,7 @@ that showed them.
     the outputs 12 mV off): the common-mode loop pins cmfb at the value that balances the OTA's
     currents, so its DC level steers the output common mode instead. Fix: that level is now set
     to put the outputs on their transient value, with a secant step.
+13. **The gain bench's DC sweep took over 4 minutes at ff_hot**: with the kit's `hsa` binning
+    every point of the 6,001-point sweep needed gmin stepping, triggered by the bench's model of
+    the CMFB reading vbcm, an RC copy of the iref node. Fix in the bench: the sweep covers only
+    the linear range (+-0.6 mV in 2 uV steps), and each corner takes about 30 s.
