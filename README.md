@@ -93,8 +93,8 @@ The project's own rows, at every corner:
 | held output common mode, 0.8 V within 20 mV | 0.78 to 0.82 V | 0.797 V | 0.720 V, ss_cold; 0.872 V, ff_hot | missed (listed: vcmo is 4/9 vdd) |
 
 Every figure above is from the schematic (no layout is drawn yet) and was printed by the
-`make check` run of 2026-12-25 on commit dfcc7da, in a clean clone on this 8-core machine. That
-run took 4 min 35 s of wall time (32 min of CPU), against the 30 minutes aimed at. The offset
+`make check` run of 2026-12-25 on commit 7fc42ab, in a clean clone on this 8-core machine. That
+run took 4 min 4 s of wall time (29 min of CPU), against the 30 minutes aimed at. The offset
 figure is above the 0.56 mV that the plan budgeted; an earlier 30-sample run at tt, with the
 previous cut of the bias block, gave 0.566 mV, and the cause of the difference has not been
 looked into. docs/demo.png shows the sfdr bench's run at tt from `make demo`: the held samples follow

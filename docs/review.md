@@ -16,7 +16,7 @@ case is not closed yet; "pending" means the part it needs is not built yet.
 | R7 | the model comparison is circular | high | parameters from the model's own short transistor decks, never from a static sweep | the model command bench | pending (model not built) |
 | R8 | power-up cannot settle as measured | medium | output common mode sampled once a period at the ADC instant; fails unless ten samples follow the last one outside 2 mV; run at vin_cm 0.8, 0.9 and 1.0 V | `powerup` bench and its post script (tests/test_measure.py) | handled |
 | R9 | reset release asynchronous to the sequencer's clock | high | two-flop synchroniser on the falling edge of phi2 | the logic bench and reset test | pending (sequencer not built) |
-| R10 | a whole sign-off may take more than 30 minutes | medium | benches start from the init preset plus a few periods; long sweeps are make targets | the CI run's time, recorded in the README | handled: 4 min 35 s on 8 cores |
+| R10 | a whole sign-off may take more than 30 minutes | medium | benches start from the init preset plus a few periods; long sweeps are make targets | the CI run's time, recorded in the README | handled: 4 min 4 s on 8 cores |
 | S1 | the output common mode follows the supply (0.72 V at 1.62 V, 0.88 V at 1.98 V) and no row checks it | medium | none yet: a supply-independent reference needs an architecture change and its review | project row output_cm (0.8 V within 20 mV) at every corner | open, listed in signoff/pending |
 | S2 | no row compares the held output with the sampled input, so a gain error can ship | high | project row | project row held_gain_error (held minus input at +0.5 and -0.5 V, within 0.5 mV) at every corner, from the step bench | handled: worst -0.43 mV (ff_hot), schematic |
 | S3 | step and sfdr only run at one input common mode | medium | project rows at vin_cm 0.8 and 1.0 V | rows settling_vcm, sfdr_vcm, pm_hold_vcm, pm_cm_vcm, powerup_vcm; the op bench covers both for headroom | handled |
