@@ -41,6 +41,7 @@ PHASES = {
         "floating": {"cmfb": ["outp", "outn"], "xswip.top": [], "xswin.top": []},
     },
 }
+STEERED = {"cmfb": ("outp", -0.5)}
 COMPARED = ["xp", "xn", "cmfb", "outp", "outn", "bp_p", "bp_n"]
 
 
@@ -103,8 +104,6 @@ def controls(phase):
     return [f"Vphase_{net} {net} 0 {level}" for net, level in PHASES[phase]["controls"].items()]
 
 
-STEERED = {"cmfb": ("outp", -0.5)}
-
 
 def first_levels(phase, target):
     """Levels that put each floating node at its target if only its own resistors acted."""
@@ -136,9 +135,8 @@ def operating_point(folder, params, phase):
     levels = first_levels(phase, target)
     history = []
     for number in range(PASSES):
-        body = controls(phase) + dc_paths(phase, levels)
         control = ["op"] + [f'echo "value {node} = $&v({node})"' for node in nodes]
-        op = values(run(folder, f"{phase}_op{number}", params, body, control), nodes)
+        op = values(run(folder, f"{phase}_op{number}", params, small_signal(phase, levels), control), nodes)
         history.append((levels, op))
         watched = [STEERED.get(node, (node, 0))[0] for node in PHASES[phase]["floating"]]
         if max(abs(op[node] - target[node]) for node in watched) < 1e-4:
