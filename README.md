@@ -18,21 +18,22 @@ and the random offset is sized term by term from the four-term offset expression
 ## Block diagram
 
 ```
- phi1 phi2 rst_n          iref (10 uA into the pin)
-   |    |    |               |
- +-v----v----v-+       +-----v------+  vbp vbpc vbn vbnc vbcm
- |   phases    |       |    bias    |  vcmo = 4/9 vdd (buffered)
- +-------------+       +------------+  vcmi (pair replica, buffered)
-  p1e p1d p1 p2 init          |
-       |                      |
- vip --+--[bootsw p1d]--bp_p--||--xp--+  Cs 6 pF      +--------------+
-       |                 |  (Cs)      +-- inn         |  core        |--+-- outp -- 2 pF
-       |                 +--[bootsw p2]------------ outp  ota + cmfb |  |
- vin --+--[bootsw p1d]--bp_n--||--xn--+-- inp         |              |--+-- outn -- 2 pF
-                         |            top plates to   +--------------+
-                         +--[bootsw p2]---- outn      vcmi in p1e; outputs shorted in p1
-```
+   phi1 phi2 rst_n                          iref (10 uA into the pin)
+     |    |    |                              |
+  +--v----v----v--+                    +------v------+
+  |    phases     |                    |    bias     |--> vbp vbpc vbn vbnc vbcm
+  +---------------+                    +-------------+--> vcmo = 4/9 vdd, vcmi
+   p1e p1d p1 p2 init
 
+  positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
+
+          1 kOhm   bootsw (p1d)           Cs 6 pF
+  vip ---/\/\/---+---[ sw ]---+-- bp_p ---||--- xp --+--> inn  +-------------+  outp --+-- ADC 2 pF
+                              |                      |        | core        |         |
+                              +---[ sw ]-------------|------->|  ota + cmfb |---------+
+                               bootsw (p2, flip)     |        +-------------+
+                                                     +--[ sw p1e ]-- vcmi     outp --[ sw p1 ]-- outn
+```
 In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
 the sampling capacitors Cs, whose top plates (the OTA inputs xp and xn) are tied to vcmi; the OTA
 outputs are shorted and the CMFB refreshes. At the end of sampling p1e opens the top-plate
