@@ -27,13 +27,12 @@ and the random offset is sized term by term from the four-term offset expression
 
   positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
 
-          1 kOhm   bootsw (p1d)           Cs 6 pF
-  vip ---/\/\/---+---[ sw ]---+-- bp_p ---||--- xp --+--> inn  +-------------+  outp --+-- ADC 2 pF
-                              |                      |        | core        |         |
-                              +---[ sw ]-------------|------->|  ota + cmfb |---------+
-                               bootsw (p2, flip)     |        +-------------+
-                                                     +--[ sw p1e ]-- vcmi     outp --[ sw p1 ]-- outn
+  vip -- 1 kOhm --[bootsw p1d]-- bp_p --|| Cs 6 pF ||-- xp --> inn  core    outp --+-- outp, ADC 2 pF
+                                  |                       |      (ota+cmfb)         |
+                                  +-----------------------|--[bootsw p2, flip]------+
+                                                          +--[p1e]-- vcmi      outp --[p1]-- outn
 ```
+
 In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
 the sampling capacitors Cs, whose top plates (the OTA inputs xp and xn) are tied to vcmi; the OTA
 outputs are shorted and the CMFB refreshes. At the end of sampling p1e opens the top-plate
