@@ -20,29 +20,30 @@ def integrated(text):
     return float(match.group(1))
 
 
-def phase_noise(folder, params, phase, probe):
+# what each phase's noise is read on, and the line that forms it
+PROBES = {
+    # the differential voltage across the two sampling capacitors
+    "track": ("v(caps)", ["Bcaps caps 0 v = v(bp_p) - v(xp) - v(bp_n) + v(xn)"]),
+    "hold": ("v(outp,outn)", []),
+}
+
+
+def phase_noise(folder, params, phase):
     levels, worst, report = operating_point(folder, params, phase)
     print("\n".join(report))
     if worst > LIMIT:
         raise BenchError(f"the {phase} operating point is more than 10 mV from the transient")
+    probe, body = PROBES[phase]
     control = ["option sparse", "alter @vip[acmag] = 1", f"noise {probe} vip {BAND}", "setplot noise2",
                'echo "onoise_total = $&onoise_total"']
-    return integrated(run(folder, f"noise_{phase}", params, small_signal(phase, levels) + BODY[phase], control))
-
-
-BODY = {
-    # the differential voltage across the two sampling capacitors
-    "track": ["Bcaps caps 0 v = v(bp_p) - v(xp) - v(bp_n) + v(xn)"],
-    "hold": [],
-}
-PROBE = {"track": "v(caps)", "hold": "v(outp,outn)"}
+    return integrated(run(folder, f"noise_{phase}", params, small_signal(phase, levels) + body, control))
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     params = corner_params()
-    track = phase_noise(folder, params, "track", PROBE["track"])
-    hold = phase_noise(folder, params, "hold", PROBE["hold"])
+    track = phase_noise(folder, params, "track")
+    hold = phase_noise(folder, params, "hold")
     print(f"vn_track_uvrms = {track * 1e6:.2f}")
     print(f"vn_hold_uvrms = {hold * 1e6:.2f}")
     print(f"vn_uvrms = {math.hypot(track, hold) * 1e6:.2f}")

@@ -8,11 +8,13 @@ and writes xschem/CELL.sch and xschem/CELL.sym. xschem then netlists the .sch fo
 """
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
 KIT_SYMBOLS = "sky130_fd_pr"
-SHARE = Path("/usr/local/share/xschem/xschem_library/devices")
+# xschem's own device symbols, beside its binary (bin/../share/xschem)
+SHARE = Path(shutil.which("xschem") or "/usr/local/bin/xschem").resolve().parent.parent / "share/xschem/xschem_library/devices"
 HERE = Path(__file__).resolve().parent
 
 PITCH_X = 520
