@@ -1,13 +1,13 @@
 * the assembly's blocks but the phase drivers, with probes at the OTA inputs and at the CMFB
 * node (params: vdd vcm)
 
-Xbias iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd 0 bias
+Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 bias
 Xswip vip bp_p p1d p1d_b vdd 0 bootsw
 Xswin vin bp_n p1d p1d_b vdd 0 bootsw
 Xswfp outp bp_p p2 p2_b vdd 0 bootsw
 Xswfn outn bp_n p2 p2_b vdd 0 bootsw
 Xsampler bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd 0 sampler
-Xcore xn_ota xp_ota outp outn cmfb cmfb_ota vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd 0 core
+Xcore xn_ota xp_ota outp outn cmfb cmfb_ota vbp vbpc vbn vbnc vcmref vbcm p1 p1_b p2 p2_b init vdd 0 core
 
 * series voltage and shunt current probes (Middlebrook's double injection)
 Vprobe_p xp_ota xp dc 0 ac 0
@@ -23,6 +23,8 @@ Iref 0 iref 10u
 Rirefp iref 0 100Meg
 Rsp vips vip 1k
 Rsn vins vin 1k
+Vcmref vcmrefs 0 0.8
+Rcmref vcmrefs vcmref 1k
 Vip vips 0 {vcm}
 Vin vins 0 {vcm}
 Cadcp outp 0 2p

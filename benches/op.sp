@@ -4,7 +4,9 @@
 .param betacm = 0.93
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 bias
+* the ADC's common-mode reference
+vcmo vcmo 0 0.8
 
 * hold-phase clocks
 vp1 p1 0 0

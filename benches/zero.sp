@@ -25,6 +25,12 @@ let err_uv = mean * 1e6
 let vos_mv = mean * 1e3
 echo "err_uv = $&err_uv"
 echo "vos_mv = $&vos_mv"
+
+* output common mode at the last ADC instant
+meas tran cm_p find v(outp) at=3.955u
+meas tran cm_n find v(outn) at=3.955u
+let cm_v = (cm_p + cm_n) / 2
+echo "cm_v = $&cm_v"
 let vin_cm = v(vips)[0]
 echo "input common mode $&vin_cm"
 .endc

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=in}
 L 4 -80 0 -60 0 {}
 T {iref} -55 -6 0 0 0.2 0.2 {}
@@ -29,17 +29,14 @@ T {vbnc} 55 54 0 1 0.2 0.2 {}
 B 5 77.5 77.5 82.5 82.5 {name=vbcm dir=out}
 L 4 60 80 80 80 {}
 T {vbcm} 55 74 0 1 0.2 0.2 {}
-B 5 77.5 97.5 82.5 102.5 {name=vcmo dir=out}
+B 5 77.5 97.5 82.5 102.5 {name=vcmi dir=out}
 L 4 60 100 80 100 {}
-T {vcmo} 55 94 0 1 0.2 0.2 {}
-B 5 77.5 117.5 82.5 122.5 {name=vcmi dir=out}
+T {vcmi} 55 94 0 1 0.2 0.2 {}
+B 5 77.5 117.5 82.5 122.5 {name=vdd dir=inout}
 L 4 60 120 80 120 {}
-T {vcmi} 55 114 0 1 0.2 0.2 {}
-B 5 77.5 137.5 82.5 142.5 {name=vdd dir=inout}
+T {vdd} 55 114 0 1 0.2 0.2 {}
+B 5 77.5 137.5 82.5 142.5 {name=vss dir=inout}
 L 4 60 140 80 140 {}
-T {vdd} 55 134 0 1 0.2 0.2 {}
-B 5 77.5 157.5 82.5 162.5 {name=vss dir=inout}
-L 4 60 160 80 160 {}
-T {vss} 55 154 0 1 0.2 0.2 {}
-T {@symname} -30 185 0 0 0.25 0.25 {}
+T {vss} 55 134 0 1 0.2 0.2 {}
+T {@symname} -30 165 0 0 0.25 0.25 {}
 T {@name} -30 -40 0 0 0.25 0.25 {}

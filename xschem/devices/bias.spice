@@ -1,6 +1,6 @@
 * wide-swing cascode bias and common-mode references
-.subckt bias iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd vss
-*.PININFO iref:I vbp:O vbpc:O vbn:O vbnc:O vbcm:O vcmo:O vcmi:O vdd:B vss:B
+.subckt bias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss
+*.PININFO iref:I vbp:O vbpc:O vbn:O vbnc:O vbcm:O vcmi:O vdd:B vss:B
 
 * sink replica, 10 uA
 XM1 yn iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=18.67 nf=1 ad=5.4143 as=5.4143 pd=37.92 ps=37.92
@@ -40,12 +40,12 @@ XM11 vbnc vbnc zn vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21
 * triode, sink VDS vdsat+0.08
 XM12 zn vbnc vss vss sky130_fd_pr__nfet_01v8 L=7 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* like 100 kOhm units, tap 4/9
+* like 100 kOhm units, tail headroom 2/9 vdd
 XR3 vss r1 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR4 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR5 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=100
-XR6 r3 tap vss sky130_fd_pr__res_high_po_0p35 L=100
-XR7 tap r5 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR6 r3 r4 vss sky130_fd_pr__res_high_po_0p35 L=100
+XR7 r4 r5 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR8 r5 r6 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR9 r6 rref vss sky130_fd_pr__res_high_po_0p35 L=100
 XR10 rref r8 vss sky130_fd_pr__res_high_po_0p35 L=100
@@ -71,35 +71,6 @@ XC3 o1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XM20 vdd o1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * five sink fingers, 37.5 uA
 XM21 vcmi iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=70 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
-
-* vcmo buffer: lvt pair, weak inversion
-XM22 bo tap bt vss sky130_fd_pr__nfet_01v8_lvt L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XM23 bd vcmo bt vss sky130_fd_pr__nfet_01v8_lvt L=2 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-* 3 uA tail, 1.5 sink units
-XM24 bt iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-* mirror load, 1.5 uA a finger
-XM25 bd bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM26 bo bd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* output at load density, 12 uA
-XM27 vcmo bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* class-AB sink: N (Ib - Ip/8), N 12, Ib 2.5 uA; 12 uA at rest, 30 uA with the PMOS off
-XM28 vcmo gn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=18 nf=12 ad=2.61 as=3.045 pd=21.48 ps=25.06
-* its diode, Iq/12 = 1 uA at rest
-XM33 gn gn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Ib, 2.5 uA: 3.83/5.75 of a source finger
-XM32 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=3.83 nf=1 ad=1.1107 as=1.1107 pd=8.24 ps=8.24
-* output sense, 1/8 copy, 1.5 uA at rest
-XM29 sn bo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* takes Ip/8 back out of gn
-XM30 sn sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM31 gn sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Miller cap, 2.7 MHz unity gain
-XC4 bz vcmo sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-* zero resistor, 22 kOhm, phase lead
-XR12 bo bz vss sky130_fd_pr__res_high_po_0p35 L=22
-* 1.85 pF keeps 0 pF stable
-XC5 vcmo vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * vbp kickback, 1.85 pF
 XC6 vbp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
