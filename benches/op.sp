@@ -27,11 +27,15 @@ evid vid 0 value={v(vt) - v(outp) + v(outn)}
 * cmfb as the settled SC loop
 ecm cm 0 value={v(vbcm) + (v(outp) + v(outn))/2 - v(vcmo)}
 
+* The first direct Newton step can land on a false bias point with no current in
+* the bias block, so the operating point goes straight to gmin stepping.
+.options noopiter
+
 xcore inp inn outp outn cm cm vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd 0 core
 
 .control
 set num_threads=1
-set pdev = ( xmt xmp1a xmp1b xmp2a xmp2b xms1 xms2 xmc1 xmc2 )
+set pdev = ( xmt xmp1a xmp1b xmp1c xmp1d xmp2a xmp2b xmp2c xmp2d xms1 xms2 xmc1 xmc2 )
 set ndev = ( xmk1 xmk2 xmn1a xmn1b xmn2a xmn2b )
 
 * hold point, twice to settle beta_cm
@@ -39,7 +43,7 @@ foreach pass 1 2
   op
   let cgate = 0
   let cgdside = 0
-  foreach dev xmp1a xmp1b
+  foreach dev xmp1a xmp1b xmp1c xmp1d
     let cgate = cgate + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[cgdo]
     let cgdside = cgdside + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[cgd]
   end

@@ -5,7 +5,7 @@
 * sink replica, 10 uA
 XM1 yn iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=18.67 nf=1 ad=5.4143 as=5.4143 pd=37.92 ps=37.92
 * cascode replica at 10 uA
-XM2 iref vbnc yn vss sky130_fd_pr__nfet_01v8 L=2 W=26.67 nf=5 ad=4.6406 as=4.6406 pd=33.744 ps=33.744
+XM2 iref vbnc yn vss sky130_fd_pr__nfet_01v8 L=3 W=26.67 nf=5 ad=4.6406 as=4.6406 pd=33.744 ps=33.744
 
 * iref path while vdd is low: the cascode is off until vbnc is up, the source
 * then charges iref (1 kV in the bench). Off at bias: VGS 0.35 to 0.55 V, 1/64 XM1's W/L
@@ -20,25 +20,26 @@ XC2 vbcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * vbp branch sink, one sink finger
 XM3 vbp iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* source replica, two fingers, 7.5 uA
-XM4 pu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=11.5 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
+* source replica, three source fingers, 7.5 uA
+XM4 pu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * cascode replica, well on source
-XM5 vbp vbpc pu pu sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XM5 vbp vbpc pu pu sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * vbpc branch sink, one sink finger
 XM6 vbpc iref vss vss sky130_fd_pr__nfet_01v8 L=7 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* triode, source VSD vdsat+0.1
-XM7 pw vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* triode, source VSD vdsat+0.08
+XM7 pw vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode replica diode, well on source
-XM8 vbpc vbpc pw pw sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XM8 vbpc vbpc pw pw sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * vbnc branch source, cascoded, 7.5 uA
-XM9 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=11.5 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
-XM10 vbnc vbpc nu nu sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XM9 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM10 vbnc vbpc nu nu sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 * cascode replica diode, 7.5 uA
-XM11 vbnc vbnc zn vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* triode, sink VDS vdsat+0.08
-XM12 zn vbnc vss vss sky130_fd_pr__nfet_01v8 L=7 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XM11 vbnc vbnc zn vss sky130_fd_pr__nfet_01v8 L=3 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* triode, sink VDS vdsat+0.1: sink ro for gain,
+* the nmos cascode keeps 50 mV at outn 0.55 V
+XM12 zn vbnc vss vss sky130_fd_pr__nfet_01v8 L=7 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * like 100 kOhm units, tail headroom 2/9 vdd
 XR3 vss r1 vss sky130_fd_pr__res_high_po_0p35 L=100
@@ -52,7 +53,7 @@ XR10 rref r8 vss sky130_fd_pr__res_high_po_0p35 L=100
 XR11 r8 vdd vss sky130_fd_pr__res_high_po_0p35 L=100
 
 * tail replica, one tail finger
-XM13 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=5.75 nf=1 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
+XM13 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * pair replica diode, 15 nA/um
 XM14 vcmi vcmi cs cs sky130_fd_pr__pfet_01v8 L=0.5 W=248 nf=62 ad=35.96 as=37.12 pd=265.98 ps=274.56
 
