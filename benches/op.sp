@@ -59,6 +59,64 @@ let cp_pf = cp*1e12
 echo "cp_pf = $&cp_pf"
 echo "beta = $&beta"
 echo "beta_cm = $&beta_cm"
+set beta_hold = $&beta
+
+* Offset budget at the hold point, input-referred through 1/beta. Each device adds
+* gm*dVT to its side's current, so the terms are RSS sums over both sides, and
+* parallel units average. dVT = A/sqrt(W L m), A from the kit's mismatch model.
+op
+let gm_p = 0
+foreach dev xmp1a xmp1b xmp1c xmp1d
+  let gm_p = gm_p + @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[gm]
+end
+let gm_n = @m.xcore.xota.xmn1a.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xota.xmn1b.msky130_fd_pr__nfet_01v8[gm]
+let gm_s = @m.xcore.xota.xms1.msky130_fd_pr__pfet_01v8[gm]
+let ratio_n = gm_n/gm_p
+let ratio_s = gm_s/gm_p
+echo "gm_n_over_gm_p = $&ratio_n"
+echo "gm_s_over_gm_p = $&ratio_s"
+
+* VT terms: 5.856 mV um (pfet), 3.356 mV um (nfet)
+* beta terms, not in the kit: I*dbeta with dbeta = 1 %um/sqrt(W L m)
+let var_pair = 0
+let var_source = 0
+let var_sink = 0
+let var_beta = 0
+foreach dev xmp1a xmp1b xmp1c xmp1d xmp2a xmp2b xmp2c xmp2d
+  let area = @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[l]*@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[m]*1e12
+  let dvt = @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[gm]*5.856e-3/sqrt(area)
+  let dbeta = abs(@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[id])*0.01/sqrt(area)
+  let var_pair = var_pair + dvt^2
+  let var_beta = var_beta + dbeta^2
+end
+foreach dev xms1 xms2
+  let area = @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[l]*@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[m]*1e12
+  let dvt = @m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[gm]*5.856e-3/sqrt(area)
+  let dbeta = abs(@m.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8[id])*0.01/sqrt(area)
+  let var_source = var_source + dvt^2
+  let var_beta = var_beta + dbeta^2
+end
+foreach dev xmn1a xmn1b xmn2a xmn2b
+  let area = @m.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[l]*@m.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[m]*1e12
+  let dvt = @m.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[gm]*3.356e-3/sqrt(area)
+  let dbeta = abs(@m.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[id])*0.01/sqrt(area)
+  let var_sink = var_sink + dvt^2
+  let var_beta = var_beta + dbeta^2
+end
+let scale = 1e3/(gm_p*$beta_hold)
+let offset_pair = sqrt(var_pair)*scale
+let offset_sinks = sqrt(var_sink)*scale
+let offset_sources = sqrt(var_source)*scale
+let offset_beta = sqrt(var_beta)*scale
+let offset_vt = sqrt(var_pair + var_sink + var_source)*scale
+let offset_total = sqrt(var_pair + var_sink + var_source + var_beta)*scale
+echo "offset_pair_mv = $&offset_pair"
+echo "offset_sinks_mv = $&offset_sinks"
+echo "offset_sources_mv = $&offset_sources"
+echo "offset_vt_rss_mv = $&offset_vt"
+echo "the beta terms below are an estimate at Abeta = 1 %um; the kit models no beta mismatch"
+echo "offset_beta_estimate_mv = $&offset_beta"
+echo "offset_rss_estimate_mv = $&offset_total"
 
 * vin_cm and output extremes
 foreach vin 0.8 1.0
