@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist test check demo clean
+.PHONY: all venv schematics netlist layout test check demo clean
 
 all: netlist
 
@@ -34,6 +34,13 @@ netlist: schematics
 	    -o ../build/netlist $$cell.sch >/dev/null || exit 1; \
 	  test -s ../build/netlist/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
 	done
+
+# the drawn core; Magic starts from an empty folder, since it would read stale cells back
+layout: netlist
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@grep -q "^core bbox" build/layout/magic.log && test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -35,7 +35,4 @@ XD5 rbn p2_b rbn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0
 XI1 outp init vcmo vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XI2 outn init vcmo vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XI3 cmfb init vbcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* cmfb wiring to the sink gates
-Cwcmfb cmfb vss 30f
 .ends

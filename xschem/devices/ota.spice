@@ -31,12 +31,4 @@ XMN2a fp vbn vss vss sky130_fd_pr__nfet_01v8 L=7 W=56 nf=4 ad=8.12 as=12.18 pd=5
 XMN1b fn cmfb vss vss sky130_fd_pr__nfet_01v8 L=7 W=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 XMN2b fp cmfb vss vss sky130_fd_pr__nfet_01v8 L=7 W=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
-* pair n-well to substrate, estimate
-Cwtail tail vss 500f
-
-* folding and output wiring
-Cwfn fn vss 30f
-Cwfp fp vss 30f
-Cwoutp outp vss 30f
-Cwoutn outn vss 30f
 .ends
