@@ -21,10 +21,13 @@ einp inp 0 value={v(xcm) + v(vid)/2}
 einn inn 0 value={v(xcm) - v(vid)/2}
 evid vid 0 value={-(v(outp) - v(outn))}
 
-* cmfb as the settled switched-capacitor loop
+* cmfb as the settled switched-capacitor loop. The CMFB's own output only floats
+* on Cc in hold; a stiff tie there lets the operating point latch through the
+* init preset switch, so it hangs on 1 GOhm.
 ecm cm 0 value={v(vbcm) + (v(outp) + v(outn))/2 - v(vcmo)}
+rcmfb cmfb cm 1G
 
-xcore inp inn outp outn cm cm vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd 0 core
+xcore inp inn outp outn cmfb cm vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd 0 core
 cloadp outp 0 2p
 cloadn outn 0 2p
 
