@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout test check demo clean
+.PHONY: all venv schematics netlist layout picture test check demo clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ layout: netlist
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 	  ../../layout/core.tcl </dev/null >magic.log 2>&1
 	@grep -q "^core bbox" build/layout/magic.log && test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the drawn core for the docs
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=docs/core_layout.png
 
 test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'

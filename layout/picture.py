@@ -28,4 +28,4 @@ while not layers.at_end():
     view.set_layer_properties(layers, node)
     layers.next()
 view.zoom_fit()
-view.save_image(png, 900, 1300)
+view.save_image(png, 640, 1000)
