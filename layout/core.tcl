@@ -96,10 +96,10 @@ set ports {inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2
 
 # geometry in um
 set track_width 0.6
-set wide_track 1.0
+set wide_track 2.0
 set track_space 0.4
 set column_width 0.6
-set wide_column 1.2
+set wide_column 2.0
 set column_space 0.6
 set unit_gap 0.6
 set well_gap 6.0
