@@ -85,12 +85,11 @@ set rings {
 set left_columns {outn ran rbn cmfb vcmo vbcm init p1 p1_b p2 p2_b vss vbn cmfb_in vbnc vbpc sn vbp vdd fn tail inp}
 set mirror {inp inn fn fp sn sp outn outp ran rap rbn rbp}
 
-set net_order {}
-foreach net $left_columns {
-    lappend net_order $net
-    set index [lsearch $mirror $net]
-    if {$index >= 0} { lappend net_order [lindex $mirror [expr {$index ^ 1}]] }
-}
+# track order in a channel from the bottom up; swapped tiers exchange each
+# differential pair, so the inputs see the same neighbours over the pair array
+set track_order {vss vdd tail fn inp outn sn ran rbn vbp vbpc vbn vbnc cmfb_in cmfb
+    vcmo vbcm init p1 p1_b p2 p2_b rbp rap sp outp inn fp}
+set swapped {pair2 pair4}
 set wide_nets {vdd vss tail}
 set ports {inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss}
 
@@ -175,11 +174,13 @@ proc width_of {net kind} {
     return [expr {$wide ? $wide_column : $column_width}]
 }
 
-# stack tracks upward from y, in column order
-proc channel {nets y} {
-    global net_order track_space
+# stack tracks upward from y
+proc channel {nets y swap} {
+    global track_order track_space mirror
     set placed {}
-    foreach net $net_order {
+    foreach net $track_order {
+        set index [lsearch $mirror $net]
+        if {$swap && $index >= 0} { set net [lindex $mirror [expr {$index ^ 1}]] }
         if {[lsearch $nets $net] < 0} { continue }
         set w [width_of $net track]
         dict set placed $net [+ $y [/ $w 2.0]]
@@ -257,7 +258,8 @@ foreach {tier pattern} $tiers {
         }
     }
     if {$ring_of_tier ne ""} { lappend body_nets $ring_of_tier }
-    lassign [channel [lsort -unique $body_nets] $y] body_tracks y
+    set swap [expr {[lsearch $swapped $tier] >= 0}]
+    lassign [channel [lsort -unique $body_nets] $y $swap] body_tracks y
     set tracks($tier,body) $body_tracks
     set base [+ $y [expr {$tier eq "caps" ? $cap_gap : 1.0}]]
 
@@ -317,7 +319,7 @@ foreach {tier pattern} $tiers {
         lassign [dict get $geometry([dict get $device($token) cell]) gates] gx0 gy0 gx1 gy1
         set pads [expr {max($pads, $oy + $gy1 + 0.03)}]
     }
-    lassign [channel [lsort -unique $gate_nets] [+ $pads 0.8]] gate_tracks y
+    lassign [channel [lsort -unique $gate_nets] [+ $pads 0.8] $swap] gate_tracks y
     set tracks($tier,gate) $gate_tracks
     set tier_top($tier) [- $y $track_space]
 
