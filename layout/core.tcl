@@ -9,15 +9,15 @@ set devices {
     MP2a  pfet  1000  0.5   4  20   fp     inn      tail
     MP2b  pfet  1000  0.5   4  20   fp     inn      tail
     DP    pfet  200   0.5   8  2    tail   tail     tail
-    MT    pfet  92    5     4  2    tail   vbp      vdd
-    MS1   pfet  46    5     2  2    sn     vbp      vdd
-    MS2   pfet  46    5     2  2    sp     vbp      vdd
-    DS    pfet  23    5     2  1    vdd    vdd      vdd
-    MC1   pfet  60    1     1  12   outn   vbpc     sn
-    MC2   pfet  60    1     1  12   outp   vbpc     sp
-    MK1   nfet  80    2     2  8    outn   vbnc     fn
-    MK2   nfet  80    2     2  8    outp   vbnc     fp
-    DK    nfet  20    2     2  2    vss    vss      vss
+    MT    pfet  240   6     8  3    tail   vbp      vdd
+    MS1   pfet  120   6     4  3    sn     vbp      vdd
+    MS2   pfet  120   6     4  3    sp     vbp      vdd
+    DS    pfet  40    6     4  1    vdd    vdd      vdd
+    MC1   pfet  100   1     1  20   outn   vbpc     sn
+    MC2   pfet  100   1     1  20   outp   vbpc     sp
+    MK1   nfet  80    3     2  8    outn   vbnc     fn
+    MK2   nfet  80    3     2  8    outp   vbnc     fp
+    DK    nfet  20    3     2  2    vss    vss      vss
     MN1a  nfet  56    7     2  2    fn     vbn      vss
     MN2a  nfet  56    7     2  2    fp     vbn      vss
     MN1b  nfet  56    7     2  2    fn     cmfb_in  vss
@@ -58,7 +58,8 @@ set tiers {
     sink1    {DN MN1a MN2b MN2a MN1b DN}
     casn     {DK MK1 MK2 MK2 MK1 DK}
     casp     {MC1 | MC2}
-    sources  {DS MS1 MS2 MT MT MT MT MS2 MS1 DS}
+    sources2 {DS MS2 MS1 MT MT MT MT MS1 MS2 DS}
+    sources1 {DS MS1 MS2 MT MT MT MT MS2 MS1 DS}
     pair4    {DP MP2b MP1b MP1a MP2a DP}
     pair3    {DP MP1b MP2b MP2a MP1a DP}
     pair2    {DP MP2a MP1a MP1b MP2b DP}
@@ -74,7 +75,8 @@ set rings {
     vss   casn      0 end
     sn    casp      0 0
     sp    casp      1 1
-    vdd   sources   0 end
+    vdd   sources2  0 end
+    vdd   sources1  0 end
     tail  pair4     0 end
     tail  pair3     0 end
     tail  pair2     0 end
