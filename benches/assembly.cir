@@ -1,7 +1,10 @@
-* the assembly's blocks but the phase drivers, with probes at the OTA inputs and at the CMFB
-* node (params: vdd vcm)
+* the assembly's blocks but the phase drivers, with probes at the OTA inputs, at the CMFB
+* node and in the vcmi buffer's loop (params: vdd vcm)
 
-Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 bias
+* The sampler's vcmi comes from a copy of the bias's own vcmi buffer, whose loop the
+* probes below can open; the copy inside the bias then drives only the vbcm replica.
+Xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 bias
+Xvcmi iref vbp vcmi vcmi_cs vcmi_cs_in vdd 0 vcmibuf
 Xswip vip bp_p p1d p1d_b vdd 0 bootsw
 Xswin vin bp_n p1d p1d_b vdd 0 bootsw
 Xswfp outp bp_p p2 p2_b vdd 0 bootsw
@@ -16,6 +19,8 @@ Vprobe_c cmfb_ota cmfb dc 0 ac 0
 Iprobe_p 0 xp_ota dc 0 ac 0
 Iprobe_n 0 xn_ota dc 0 ac 0
 Iprobe_c 0 cmfb_ota dc 0 ac 0
+Vprobe_v vcmi_cs_in vcmi_cs dc 0 ac 0
+Iprobe_v 0 vcmi_cs_in dc 0 ac 0
 
 * supply, reference, inputs at the common mode, ADC load
 Vdd vdd 0 {vdd}
