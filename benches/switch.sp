@@ -1,4 +1,4 @@
-* on-resistance of bootsw, top-plate switches and output short over their node ranges
+* on-resistance of bootsw, top-plate switches, output short and CMFB switches at their nodes
 .param delta=10m
 
 vdd vdd 0 {vdd}
@@ -32,10 +32,20 @@ von outn ocm {-delta}
 xsa bp_p bp_n xpa xna outp outn vcmi p1e p1e_b p1 p1_b vdd 0 sampler
 xsb bp_p bp_n xpb xnb ob ob vcmi p1e p1e_b p1 p1_b vdd 0 sampler
 
+* CMFB in the core: copy a in sampling with init asserted (S1 to S4, XI1 to XI3),
+* copy b in hold (S5 to S8); outputs and vcmo at 0.8 V, cmfb and vbcm at the bias
+* cell's own vbcm, so every switch sits at its node's voltage with no current in it
+iref 0 iref 10u
+xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 bias
+vo8 o8 0 0.8
+ecm cmv 0 vbcm 0 1
+xca vcmi_bias vcmi_bias o8 o8 cmv cmv vbp vbpc vbn vbnc o8 vbcm vdd 0 0 vdd vdd vdd 0 core
+xcb vcmi_bias vcmi_bias o8 o8 cmv cmv vbp vbpc vbn vbnc o8 vbcm 0 vdd vdd 0 0 vdd 0 core
+
 .control
 set num_threads=1
 let delta = 0.01
-save v(vdd) v(in) v(x1.gate) i(vmeas) @m.x1.xm1.msky130_fd_pr__nfet_01v8[cgg] i(vxpa) i(vxna) i(vxpb) i(vop)
+save v(vdd) v(in) v(x1.gate) i(vmeas) @m.x1.xm1.msky130_fd_pr__nfet_01v8[cgg] i(vxpa) i(vxna) i(vxpb) i(vop) v(vbcm)
 tran 1n 25u 0 1n
 linearize v(vdd) v(in) v(x1.gate) i(vmeas) @m.x1.xm1.msky130_fd_pr__nfet_01v8[cgg]
 
@@ -104,5 +114,39 @@ echo "short_ron_min_ohm = $&sh_min"
 echo "short_ron_max_ohm = $&sh_max"
 echo "outshort_ron_min_ohm = $&os_min"
 echo "outshort_ron_max_ohm = $&os_max"
+
+* output short at 0.8 V (vcmi 0.3 V in the sweep above)
+let os_08 = r_os[6]
+echo "outshort_ron_08_ohm = $&os_08"
+set outshort = "$&os_08"
+
+* CMFB switches from their conductance at zero drain-source voltage
+op
+let vbcm_v = v(vbcm)
+echo "vbcm_v = $&vbcm_v"
+let cm_ron = vector(11)
+let cm_ron[0] = 1/@m.xca.xcmfb.xs1.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[1] = 1/@m.xca.xcmfb.xs2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[2] = 1/@m.xca.xcmfb.xs3.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[3] = 1/@m.xca.xcmfb.xs4.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[4] = 1/@m.xcb.xcmfb.xs5.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[5] = 1/@m.xcb.xcmfb.xs6.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[6] = 1/@m.xcb.xcmfb.xs7.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[7] = 1/@m.xcb.xcmfb.xs8.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[8] = 1/@m.xca.xcmfb.xi1.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[9] = 1/@m.xca.xcmfb.xi2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cm_ron[10] = 1/@m.xca.xcmfb.xi3.msky130_fd_pr__nfet_01v8_lvt[gds]
+print cm_ron
+let s_max = vecmax(cm_ron[0,7])
+let i_max = vecmax(cm_ron[8,10])
+echo "cmfb_ron_max_ohm = $&s_max"
+echo "init_ron_max_ohm = $&i_max"
+
+* worst of the output short and S1 to S8, which conduct at the output common mode
+let cm_ron_max = s_max
+if $outshort > s_max
+  let cm_ron_max = $outshort
+end
+echo "cm_ron_max_ohm = $&cm_ron_max"
 .endc
 .end
