@@ -6,9 +6,10 @@
 XCc1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 XCc2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
-* refresh capacitors Cr, about Cc/3
-XCr1 rbp rap sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XCr2 rbn ran sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+* refresh capacitors Cr, equal to Cc: what charge the switches leave each
+* period moves the output common mode by its ratio to Cr
+XCr1 rbp rap sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCr2 rbn ran sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
 * p1 shares Cr with Cc
 XS1 outp p1 rap vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
