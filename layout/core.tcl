@@ -46,8 +46,8 @@ set devices {
 set capacitors {
     Cc1   12  12  cmfb  outp
     Cc2   12  12  cmfb  outn
-    Cr1   7   7   rbp   rap
-    Cr2   7   7   rbn   ran
+    Cr1   12  12  rbp   rap
+    Cr2   12  12  rbn   ran
 }
 
 # tiers from the bottom up; "|" leaves room for a well between units
