@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout picture test check demo clean
+.PHONY: all venv schematics netlist layout picture test check demo crossings clean
 
 all: netlist
 
@@ -49,14 +49,28 @@ picture: layout
 test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-check: venv netlist test
+check: venv netlist layout test
 	@git diff --quiet -- xschem || { echo "xschem/: committed schematics differ from their device lists"; git --no-pager diff --stat -- xschem; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-demo: venv netlist
+demo: venv layout
 	signoff sim signoff/rawtrack.toml sfdr --corner tt
 	python3 benches/demo_plot.py build/signoff/rawtrack.sim.sfdr/spec/sfdr/tt build/demo.png
+
+# each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
+CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh
+CROSSING_BENCHES := switch gain vcmi loop zero step powerup
+crossings: venv layout
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings/rawtrack.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    grep '^row' build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  signoff sim benches/crossings/schematic.toml op --corner $$corner > build/crossings/op.$$corner.log 2>&1; \
+	  grep '^row' build/crossings/op.$$corner.log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,149 @@
+Design review table
+===================
+
+The plan was reviewed before any circuit existed (R1 to R10). A second reading of the plan added
+four cases (S1 to S4), the first cut was reviewed after it landed (C1 to C7), and the revised
+plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). Each row gives
+the failing case, its severity, the fix (or the reason there is none) and the test or run that
+covers it. "Pending" means the part the row needs is not built yet and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ss_cold, vcmi 0.5 V: the weak-inversion pair's source sits near 1.6 V and starves the pMOS tail
+     - high
+     - vcmi from a replica of one pair unit under a replica tail, held by a loop so the tail keeps 2/9 vdd; pair n-well on its common source; pair L 0.5 um
+     - op bench in signoff/schematic.toml (row sat_margin, at least 50 mV on every OTA device, tail margin printed) at every corner, vin_cm 0.8 and 1.0 V
+   * - R2
+     - ss_hot and ff_hot: the output window is too narrow for the device stacks
+     - high
+     - superseded by C1: the output common mode is vcmref (0.8 V at every supply), and the stacks are re-centred (C2, A1)
+     - op bench at both output extremes (row sat_margin) at every corner
+   * - R3
+     - ss_cold: flip, output-short and CMFB switches do not conduct with gates at vdd
+     - high
+     - flip switches are the bootstrapped bootsw cell; the output short and the CMFB switches are lvt; the flip switch's pole is inside the loop bench
+     - switch bench (rows switch_ron, cm_switch_ron, init_switch_ron) at every corner; loop bench
+   * - R4
+     - offset budget with Cp 1.5 pF: the pair term cannot be met
+     - medium
+     - Cs 6 pF a side, pair 1,000 um2 a side, Cp from the pair's Cgg at its operating point
+     - op bench prints cp_pf, beta and the budget term by term; row offset_sigma (30 fixed-seed samples at tt)
+   * - R5
+     - ss_hot: 60 dB of OTA gain at the swing edges gives HD3 near -70 dB
+     - medium
+     - OTA gain at least 72 dB at the centre and 64 dB at the edges, every corner
+     - gain bench (rows ota_gain_centre, ota_gain_edge) at every corner; rows sfdr and sfdr_vcm
+   * - R6
+     - the loop bench's DC point is not the hold state
+     - high
+     - the loop bench corrects a noiseless DC path on every floating node until its operating point equals the hold transient's, and fails beyond 10 mV
+     - loop bench prints op_error_mv and stops above 10 mV; rows pm_hold, pm_cm and their _vcm rows
+   * - R7
+     - the model comparison is circular
+     - high
+     - the model's parameters come from its own short transistor decks, never from a static sweep
+     - pending: the model command bench (next issue)
+   * - R8
+     - power-up cannot settle as measured
+     - medium
+     - output common mode sampled once a period at the ADC instant; fails unless ten samples follow the last one outside 2 mV
+     - powerup bench and its post script (tests/test_measure.py); rows powerup, powerup_vcm, output_cm
+   * - R9
+     - reset release asynchronous to the sequencer's clock
+     - high
+     - two-flop synchroniser on the falling edge of phi2
+     - pending: the logic bench and reset test (next issue)
+   * - R10
+     - a whole sign-off may take more than 30 minutes
+     - medium
+     - benches start from the init preset plus a few periods; long sweeps and the crossings are make targets
+     - the CI run's time, recorded in the README
+   * - S1
+     - the output common mode follows the supply (0.72 V at 1.62 V, 0.88 V at 1.98 V)
+     - medium
+     - taken as C1
+     - row output_cm
+   * - S2
+     - no row compares the held output with the sampled input, so a gain error can ship
+     - high
+     - project row held_gain_error (held minus input at +0.5 and -0.5 V, within 0.5 mV)
+     - row held_gain_error from the step bench, every corner, vin_cm 0.8, 0.9 and 1.0 V, extracted core
+   * - S3
+     - step and sfdr only run at one input common mode
+     - medium
+     - project rows at vin_cm 0.8 and 1.0 V
+     - rows settling_vcm, sfdr_vcm, pm_hold_vcm, pm_cm_vcm, powerup_vcm; the op bench covers both for headroom
+   * - S4
+     - C-only extraction hides the wiring resistance that makes systematic offset
+     - high
+     - source and supply straps drawn 2 um wide, common-centroid and star-connected; the core's own configuration extracts with resistance
+     - row core_offset in signoff/core.toml (within 100 uV, parasitics rc) at tt, ss_cold, ss_hot and ff_hot; the whole-circuit rows take the C-only extraction (tool: row core_rc in signoff/pending)
+   * - C1
+     - the held output common mode follows the supply: 0.720 V at ss_cold and ss_hot, 0.872 V at ff_hot
+     - high
+     - a vcmref input, the ADC's own 0.8 V reference through 1 kOhm, feeds only the CMFB's reference capacitors and the init preset; the 4/9 vdd tap and its buffer are gone
+     - row output_cm (0.8 V within 20 mV) at every corner and vin_cm 0.8, 0.9 and 1.0 V; row output_cm_mismatch over 30 fixed-seed samples at tt
+   * - C2
+     - C1 narrows the output side at 1.62 V: 52.7 mV of saturation margin at ss_hot before the change
+     - high
+     - taken with A1: PMOS sources at VOV 0.2 V (L 6, 720 um2), PMOS cascodes at 0.1 V, NMOS cascodes L 3
+     - row sat_margin (op bench) and rows ota_gain_centre, ota_gain_edge at every corner, vin_cm 0.8 and 1.0 V
+   * - C3
+     - the bias block holds 33,700 um2 of MIM, 5.7 times the sampling capacitors
+     - medium
+     - the decoupling goes: the bias block's MIM falls from 31,884 um2 (37 capacitors, without the vcmo buffer that C1 removed) to 900 um2, the vcmi buffer's compensation capacitor, against 5,936 um2 of sampling capacitors, both summed from the netlists; vbn's copy is 30 kOhm with no capacitor, and vbcm comes from a replica of one OTA half, a low-impedance source for the refresh charge
+     - MIM area summed over cap_mim_m3_1 in build/netlist/bias.spice and sampler.spice; rows powerup, settling and held_gain_error at every corner
+   * - C4
+     - the output common mode is still settling while the differential benches run (0.829 V against a final 0.872 V at ff_hot)
+     - medium
+     - the init preset lands on the final level (vbcm from the OTA-half replica), the bias lines settle in hundreds of nanoseconds without decoupling, and Cr = Cc cuts the effect of the refresh switches' residual charge to a third
+     - row output_cm_mismatch (zero bench at its last ADC instant, 30 samples, every one within 20 mV of 0.8 V); rows powerup and powerup_vcm
+   * - C5
+     - the stretch noise row misses 120 uV (126 uV at tt, 149 uV at ff_hot)
+     - low
+     - next issue: trade the settling margin for capacitance or lower the gm ratios
+     - row noise (stretch) at every corner; listed in signoff/pending
+   * - C6
+     - the held gain error is near its limit before the layout adds coupling (-0.43 mV at ff_hot)
+     - high
+     - taken with A2: the gain bench prints 1/(A beta) at 0.5 V; the flip switch's hot leakage cut (bootsw XM8 at L 0.5); inputs kept off the outputs in the layout
+     - row held_gain_error on the extracted core at every corner and vin_cm 0.8, 0.9 and 1.0 V
+   * - C7
+     - the leaf schematics are written by a script from device lists
+     - medium
+     - next issue: the schematics become the sources, drawn as circuits
+     - next issue: xschem's netlist of each redrawn cell compared with today's; core LVS
+   * - A1
+     - ss_hot, outp at 1.05 V: the PMOS cascode keeps at most 7 mV of saturation margin
+     - high
+     - overdrive moved to the NMOS side: PMOS sources at VOV 0.2 V, PMOS cascodes at 0.1 V, wide-swing replicas re-sized to match
+     - row sat_margin at every corner; rows ota_gain_edge and sfdr
+   * - A2
+     - ff_hot: the schematic's held gain error leaves the layout under 1 fF of output-to-input coupling
+     - high
+     - schematic held gain error at most 0.25 mV at every corner before drawing; the layout keeps each input off the outputs and the folding nodes; no neutralising capacitance is needed because the extraction shows no output-to-input coupling
+     - row held_gain_error on the extracted core at every corner and vin_cm 0.8, 0.9 and 1.0 V
+   * - A3
+     - C-only extraction cannot see the source-strap resistance in the held error
+     - high
+     - straps 2 um wide, common-centroid and star-connected; the whole-circuit rows stay on the C-only extraction because the rc netlist stalls their transients
+     - row core_offset (rc) in signoff/core.toml; pending row core_rc with its tool: reason
+   * - A4
+     - the CMFB and output-short switches lose 80 mV of gate drive at ss_cold
+     - medium (in part)
+     - the switch bench now covers the output short and every CMFB and init switch at its node's voltage
+     - rows cm_switch_ron and init_switch_ron at every corner
+   * - A5
+     - the vcmi buffer is a feedback amplifier whose stability is not shown
+     - medium
+     - the vcmi buffer is a cell of its own, and its loop is opened at a probe with both its sampling and its hold load
+     - row pm_vcmi (vcmi bench) at every corner

@@ -63,3 +63,64 @@ that showed them.
     every point of the 6,001-point sweep needed gmin stepping, triggered by the bench's model of
     the CMFB reading vbcm, an RC copy of the iref node. Fix in the bench: the sweep covers only
     the linear range (+-0.6 mV in 2 uV steps), and each corner takes about 30 s.
+
+## Re-centring at the 0.8 V output common mode
+
+14. **The held output common mode followed the supply** (0.720 V at ss_cold and ss_hot, 0.872 V
+    at ff_hot, powerup bench), because vcmo was 4/9 vdd. Fix: the `vcmref` input, the ADC's own
+    0.8 V reference, feeds the CMFB's reference capacitors and the init preset.
+15. **The first re-centring run found a false operating point in op and gain at ss_hot and
+    ff_hot**: no current in the bias and vbn at -0.5 V. The direct Newton step accepted it, and
+    `reset` drops a `.control` `option noopiter`. Fix: `.options noopiter` in the netlist of both
+    decks, and the gain sweep narrowed to +-0.35 mV (with +-0.6 mV the first point railed and
+    read 44.8 dB at ss_hot).
+16. **The op bench summed only two pair units** after the pair was split into four a side, and
+    read Cp 1.9 pF and beta 0.76 at tt. Fix: all four units are listed.
+17. **The first sink-margin step overshot**: with the replica triode XM12 at W 2.4 the sinks had
+    0.16 V of margin and the NMOS cascode only 29 mV at ss_hot with outn at 0.55 V. Fix: W 3.2.
+18. **The held gain error at ff_hot was +-0.30 to +-0.32 mV** against the 0.25 mV the schematic
+    may use (step bench, ff_hot, vcm 0.8 to 1.0 V). XM8 of the flip switch (pfet, L 0.15) leaked
+    27 to 68 nA from vdd into each output, about 80 nS of load, which cut the OTA's in-circuit
+    gain from about 10k to 3.9k. Fix: XM8 at L 0.5; the step bench then reads +-0.14 mV there.
+
+## Bias and common mode
+
+19. **The output common mode was still settling in the short benches** (zero bench at 3.955 us:
+    0.815 to 0.857 V at tt, ss_hot and ff_hot). The first clock edges from the DC point pushed the
+    bias lines by up to 55 mV, which recovered over microseconds through 74 pF of decoupling and
+    the 286 kOhm vbn RC. Init also preset cmfb to vbn, 2 to 5 mV off the balancing level, and on
+    release the sinks' 4.7 pF of gate turned that into a 30 to 120 mV kick at the outputs. Fix:
+    the decoupling goes, vbn's resistor is 30 kOhm with no capacitor, and vbcm comes from a
+    replica of one OTA half in sampling, so the preset lands where the CMFB settles.
+20. **A 1/8 scale vbcm replica was too weak**: with 3.75 uA it was still short of its level when
+    init ended at ff_hot, a 60 mV kick. Fix: quarter scale.
+21. **The vcmi loop had 56.7 degrees in track at tt** (vcmi bench), crossing unity at 7 MHz
+    against the follower's pole with 18 pF on vcmi. Fix: a longer error pair (W 5, L 4) and
+    1.8 pF of compensation, at least 69 degrees at every corner.
+22. **output_cm had little margin at ff_hot**: 0.7866 V at vcm 0.8 V (powerup bench) from about
+    1 fC a period of switch charge left on a 0.1 pF refresh capacitor. Fix: Cr = Cc, 0.7965 V.
+23. **switch.sp could not instantiate cmfb** (`unknown subckt cmfb`): signoff includes only the
+    listed cells. Fix: the bench instantiates the core.
+
+## Drawn core
+
+24. **Ideal capacitors in the schematic failed LVS.** The estimated wire loads (Cw*) left the OTA
+    and the CMFB once the core was drawn.
+25. **Magic DRC LU.2 and LU.3**: diffusion more than 15 um from a tap with one ring around several
+    tiers, and again when the sources grew to 20 um fingers. Fix: one ring a tier, and the
+    sources in two common-centroid tiers of 10 um fingers.
+26. **Magic DRC capm.11**: MIM under 1.34 um from unrelated metal3. Fix: a 2.5 um gap.
+27. **LVS found 278 nets against 28**: tail was in both channels of a pair tier and one track
+    overwrote the other. Fix: tracks are kept per channel.
+28. **core_offset read 76 mV at tt with rc** (22.9 uV with c): the bench's ideal CMFB tie let the
+    operating point latch through the init switch. Fix: the CMFB output hangs on 1 GOhm.
+29. **16 to 18.6 Ohm of wiring from vss to the sinks** with 1 um straps moved the core's offset to
+    -27 uV. Fix: 2 um supply and tail straps, -15 uV.
+30. **held_error at tt, vcm 1.0 V read -145 uV on the C-extracted core** (schematic 0 uV): inp
+    carried 13.6 fF more than inn, because its gate track sat beside tail in every pair tier.
+    Fix: the input and folding tracks swap sides every other tier, 0.2 fF apart, -20 uV.
+31. **The rc-extracted core stalls the whole-circuit transients**: signoff's resistance
+    extraction (simplify off, threshold 0) gives 21,550 resistors, 18,300 of them meshing the
+    pair's n-wells and the substrate, and the zero bench at tt had not finished after 15 CPU
+    minutes (29 s with "c"). Kept: the whole-circuit rows take "c", and the core's own rc
+    configuration carries the strap resistance (tool: row core_rc in signoff/pending).
