@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout picture test check demo crossings clean
+.PHONY: all venv schematics netlist layout extract picture test check demo crossings clean
 
 all: netlist
 
@@ -42,6 +42,11 @@ layout: netlist
 	  ../../layout/core.tcl </dev/null >magic.log 2>&1
 	@grep -q "^core bbox" build/layout/magic.log && test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
+# the core's C-only extraction with its parallel fingers merged, for the whole-circuit rows
+extract: layout
+	signoff extract layout/extract.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 # picture of the drawn core for the docs
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
@@ -49,19 +54,19 @@ picture: layout
 test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-check: venv netlist layout test
+check: venv netlist extract test
 	@git diff --quiet -- xschem || { echo "xschem/: committed schematics differ from their device lists"; git --no-pager diff --stat -- xschem; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-demo: venv layout
+demo: venv extract
 	signoff sim signoff/rawtrack.toml sfdr --corner tt
 	python3 benches/demo_plot.py build/signoff/rawtrack.sim.sfdr/spec/sfdr/tt build/demo.png
 
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := switch gain vcmi loop zero step powerup
-crossings: venv layout
+crossings: venv extract
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
