@@ -65,16 +65,16 @@ demo: venv extract
 
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh
-CROSSING_BENCHES := switch gain vcmi loop zero step powerup
+CROSSING_BENCHES := rawtrack:zero rawtrack:step rawtrack:loop rawtrack:vcmi rawtrack:powerup \
+	schematic:op schematic:gain schematic:switch
 crossings: venv extract
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings/rawtrack.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  for item in $(CROSSING_BENCHES); do \
+	    config=$${item%%:*}; bench=$${item#*:}; \
+	    signoff sim benches/crossings/$$config.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	    grep '^row' build/crossings/$$bench.$$corner.log; \
 	  done; \
-	  signoff sim benches/crossings/schematic.toml op --corner $$corner > build/crossings/op.$$corner.log 2>&1; \
-	  grep '^row' build/crossings/op.$$corner.log; \
 	done
 
 clean:

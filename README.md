@@ -3,7 +3,7 @@
 rawtrack is a differential bootstrapped sample-and-hold in SKY130 (1.8 V devices) for the
 housekeeping SAR ADC of a power-management chip. It samples divided-down rail and battery
 voltages at 1 MS/s: up to 1.0 Vpp differential around a common mode of 0.8 to 1.0 V, driven
-through 1 kOhm per side, held at the output common mode vcmo into the ADC's 2 pF per side, from
+through 1 kOhm per side, held at a 0.8 V output common mode into the ADC's 2 pF per side, from
 a 1.62 to 1.98 V supply over -40 to 125 C. The input-referred offset sigma is at most 0.8 mV
 with no trim.
 
@@ -18,19 +18,19 @@ and the random offset is sized term by term from the four-term offset expression
 ## Block diagram
 
 ```
-   phi1 phi2 rst_n                          iref (10 uA into the pin)
-     |    |    |                              |
-  +--v----v----v--+                    +------v------+
-  |    phases     |                    |    bias     |--> vbp vbpc vbn vbnc vbcm
-  +---------------+                    +-------------+--> vcmo = 4/9 vdd, vcmi
-   p1e p1d p1 p2 init
-
+   phi1 phi2 rst_n                iref (10 uA into the pin)         vcmref (the ADC's 0.8 V)
+     |    |    |                    |                                 |
+  +--v----v----v--+          +------v------+                          |
+  |    phases     |          |    bias     |--> vbp vbpc vbn vbnc     |
+  +---------------+          | vbcm replica|--> vbcm                  |
+   p1e p1d p1 p2 init        | vcmibuf     |--> vcmi                  |
+                             +-------------+                          |
   positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
-
-  vip -- 1 kOhm --[bootsw p1d]-- bp_p --|| Cs 6 pF ||-- xp --> inn  core    outp --+-- outp, ADC 2 pF
-                                  |                       |      (ota+cmfb)         |
-                                  +-----------------------|--[bootsw p2, flip]------+
-                                                          +--[p1e]-- vcmi      outp --[p1]-- outn
+                                                                      v
+  vip -- 1 kOhm --[bootsw p1d]-- bp_p --|| Cs 6 pF ||-- xp --> inn  core (ota+cmfb)  outp --+-- ADC 2 pF
+                                  |                       |       vcmo = vcmref            |
+                                  +-----------------------|--[bootsw p2, flip]-------------+
+                                                          +--[p1e]-- vcmi        outp --[p1]-- outn
 ```
 
 In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
@@ -42,13 +42,19 @@ bottom plate flips onto its own OTA output through another bootstrapped switch. 
 xp - xn to zero, so outp - outn equals the sampled vip - vin by charge conservation, plus the
 OTA's offset divided by the feedback factor, with no trim.
 
+The output common mode is set by `vcmref`, the ADC's own 0.8 V common-mode reference, driven
+through 1 kOhm in every bench. It feeds only the CMFB's reference capacitors and the init preset,
+so it takes switched-capacitor charge and no DC current in hold. The CMFB's other reference,
+vbcm, comes from a quarter-scale replica of one OTA half in sampling, so vbcm is the level that
+balances the OTA with its outputs at 0.8 V and the init preset lands where the loop settles.
+
 | block | source | ports |
 |---|---|---|
-| rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n iref valid vdd vss |
+| rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n iref vcmref valid vdd vss |
 | bootsw (x4) | xschem/bootsw.sch | in out en en_b vdd vss |
 | sampler | xschem/sampler.sch | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
-| core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
-| bias | xschem/bias.sch | iref vbp vbpc vbn vbnc vbcm vcmo vcmi vdd vss |
+| core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
+| bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss |
 | phases | xschem/phases.sch | phi1 phi2 run p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd vss |
 
 Until the sequencer exists, rst_n drives the phase drivers' run input, the phase drivers make
@@ -61,6 +67,27 @@ a short comment above the device. xschem/place.py types out the cell's xschem sc
 symbol from that list (labelled pins, no drawn wires), and the simulated netlists are xschem's
 own, made by `make netlist`. The phase drivers' four output-driver groups were typed out once by
 a short script that was not kept.
+
+## Layout
+
+The core (OTA and CMFB) is drawn by layout/core.tcl, a Magic script that places the kit's own
+device generators in tiers and wires them with straight metal2 tracks and metal3 columns. The
+pair is a common-centroid array of four tiers of four units (ABBA over BAAB) with a dummy at
+every tier end and its n-well on the common source; sinks and sources are interdigitated in two
+common-centroid tiers each, with dummies; each tier has its own guard ring. The inputs and
+folding nodes keep to one side each and swap tracks every other pair tier, so inp and inn carry
+equal capacitance, and the extraction shows no coupling from an output to either input.
+Supply and tail straps are 2 um wide. `make layout` writes build/layout/core.gds, and
+doc/core_layout.png is its picture (`make picture`).
+
+![core layout](doc/core_layout.png)
+
+The whole-circuit rows simulate the core's C-only extraction. Magic extracts every finger as a
+transistor of its own, about 500 in all, and `make extract` merges the parallel fingers into one
+instance each (layout/merge_fingers.py, m and the kit's mult set to the finger count), which
+keeps every capacitance and the kit's mismatch scaling and makes the transients about four times
+faster. The core's own configuration, signoff/core.toml, extracts it with wiring resistance for
+its offset row.
 
 ## Results
 

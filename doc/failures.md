@@ -124,3 +124,29 @@ that showed them.
     pair's n-wells and the substrate, and the zero bench at tt had not finished after 15 CPU
     minutes (29 s with "c"). Kept: the whole-circuit rows take "c", and the core's own rc
     configuration carries the strap resistance (tool: row core_rc in signoff/pending).
+
+## Crossings
+
+Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
+outside CI (zero, step, loop, vcmi and powerup on the whole circuit with the merged extraction of
+the core; op, gain and switch on the schematic) at five crossings of the specification's ranges
+(benches/crossings/corners.toml): ss at -40 C and 1.98 V (ss_cold_high), ff at 125 C and 1.62 V
+(ff_hot_low), ff at -40 C and 1.98 V (ff_cold), and the passives against the transistors (ss at
+125 C and 1.62 V with res/cap low, ss_hot_rclow; ff at 125 C and 1.98 V with res/cap high,
+ff_hot_rchigh). Every row met its limit at every crossing, so no block was mended and no case
+was added. The worst figure of each row over the five, from that run on commit 1f5a79e:
+
+| row | worst | where |
+|---|---|---|
+| held_error | -21.2 uV | ff_cold, vcm 1.0 V |
+| output_cm_hold | 0.8158 V | ff_hot_low |
+| output_cm | 0.8129 V | ff_hot_low |
+| settling, settling_vcm | 94.9 ns | ss_hot_rclow, vcm 1.0 V |
+| held_gain_error | -0.207 mV | ff_hot_low |
+| pm_hold, pm_cm | 65.2 deg, 86.1 deg | ss_hot_rclow; ss_cold_high |
+| pm_vcmi | 65.8 deg | ff_cold |
+| powerup | 6.96 us | ff_cold |
+| sat_margin | 66.4 mV | ss_cold_high |
+| ota_gain_centre, ota_gain_edge | 78.5 dB, 72.9 dB | ff_hot_low; ss_hot_rclow |
+| switch_ron | 294 Ohm | ss_hot_rclow |
+| cm_switch_ron, init_switch_ron | 13.6 kOhm, 2.97 kOhm | ss_hot_rclow |
