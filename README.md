@@ -91,56 +91,77 @@ its offset row.
 
 ## Results
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.687 mV | tt only | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | below 0.001 uV | 0.0002 uV, ss_cold | met (schematic; the row asks for the extracted core) |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 50.3 ns | 65.7 ns, ss_hot | met (schematic; the row asks for the extracted core) |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 98.7 dB | 89.4 dB, ss_hot | met |
-| phase margin, differential hold loop | >= 60 deg | 72.0 deg | 70.1 deg, ss_cold | met |
-| phase margin, common-mode loop | >= 60 deg | 90.1 deg | 88.5 deg, ss_cold | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0016 mV, ff_hot | met |
-| supply current, tt, 1 MS/s | <= 400 uA | 213.7 uA | tt only | met |
-| power-up: output common mode within 2 mV | <= 50 us | 4.96 us | 28.96 us, ss_cold | met |
-| model against transistors, slow ramp | <= 0.5 mV | | | not built (pending) |
-| logic bench, flow violations and slack | 0, >= 0 ns | | | not built (pending) |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | | | not built (pending) |
-| stretch: sampled noise, estimate from .noise | < 120 uV | 126.1 uV | 149.0 uV, ff_hot | missed at tt, ss_hot and ff_hot (gates nothing; listed) |
+Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 1447fa6, in a clean
+clone with an empty HOME on this 8-core machine, which took 6 min 13 s of wall time (32 min of
+CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
+the drawn core from its C-only extraction, merged as described above, and every other block from
+its schematic. "Schematic" marks the design rows of signoff/schematic.toml, and "rc" the core's
+own configuration, whose extraction includes wiring resistance.
+
+| row | limit | tt | worst, where | source | status |
+|---|---|---|---|---|---|
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.580 mV | tt only | extracted core | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.8 uV | -22.6 uV, ff_hot, vcm 1.0 V | extracted core | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 66.5 ns | 89.1 ns, ss_hot | extracted core | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.5 dB | 93.2 dB, ss_hot | extracted core | met |
+| phase margin, differential hold loop | >= 60 deg | 66.8 deg | 64.5 deg, ss_hot | extracted core | met |
+| phase margin, common-mode loop | >= 60 deg | 88.5 deg | 87.3 deg, ss_cold | extracted core | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0004 mV, ff_hot | extracted core | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 209.4 uA | tt only | extracted core | met |
+| power-up: output common mode within 2 mV | <= 50 us | 5.96 us | 6.96 us, ss_cold | extracted core | met |
+| model against transistors, slow ramp | <= 0.5 mV | | | | not built (pending) |
+| logic bench, flow violations and slack | 0, >= 0 ns | | | | not built (pending) |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | | | | not built (pending) |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 130.1 uV | 153.9 uV, ff_hot | extracted core | missed at tt, ss_hot and ff_hot (gates nothing; listed) |
 
 The project's own rows, at every corner:
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | 75.4 mV | 52.7 mV, ss_hot | met |
-| OTA open-loop gain, centre | >= 72 dB | 76.2 dB | 74.9 dB, ss_cold | met |
-| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | 75.0 dB | 66.0 dB, ss_hot | met |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | 179.5 Ohm | 288.5 Ohm, ss_hot | met |
-| held output minus sampled input at +-0.5 V | within 0.5 mV | -0.17 mV | -0.43 mV, ff_hot | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 71.4 ns; 86.5 dB; 70.0 and 87.9 deg; 28.96 us | met |
-| held output common mode, 0.8 V within 20 mV | 0.78 to 0.82 V | 0.797 V | 0.720 V, ss_cold; 0.872 V, ff_hot | missed (listed: vcmo is 4/9 vdd) |
+| row | limit | tt | worst, where | source | status |
+|---|---|---|---|---|---|
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.159 mV | -0.181 mV, ff_hot, vcm 0.9 V | extracted core | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 96.9 ns; 93.6 dB; 64.4 and 86.4 deg; 7.96 us | extracted core | met |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core | met |
+| output common mode three periods after reset, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | | 0.815 V, ss_cold, vcm 1.0 V | extracted core | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.802 to 0.808 V | tt only | extracted core | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | | 68.7 deg, ss_cold | extracted core | met |
+| core systematic input offset at zero input | within 100 uV | -31.2 uV | -36.5 uV, ss_cold | rc | met |
+| OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
+| OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
+| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 288.8 Ohm, ss_hot | schematic | met |
+| output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
+| init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
 
-Every figure above is from the schematic (no layout is drawn yet) and was printed by the
-`make check` run of 2026-12-25 on commit 7fc42ab, in a clean clone on this 8-core machine. That
-run took 4 min 4 s of wall time (29 min of CPU), against the 30 minutes aimed at. The offset
-figure is above the 0.56 mV that the plan budgeted; an earlier 30-sample run at tt, with the
-previous cut of the bias block, gave 0.566 mV, and the cause of the difference has not been
-looked into. docs/demo.png shows the sfdr bench's run at tt from `make demo`: the held samples follow
-the input, and its 64-sample spectrum gives 98.7 dB.
+The drawn core passes DRC (KLayout and Magic) and LVS, and its area is 76,816 um2 (the
+core.area_um2 figure of the same run). Both planted faults were caught in that run: a copied
+guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
+(signoff/core.toml), and a vbcm replica sink drawn as a whole sink half moves the output common
+mode out of the output_cm_hold row (signoff/rawtrack.toml). The offset budget, term by term from
+the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV
+for the sources and an estimated 0.109 mV for the current-factor terms (the kit models none, so
+1 %·um is assumed), 0.590 mV in all. doc/demo.png shows the sfdr bench's run at tt from
+`make demo`: the held samples follow the input.
+
+Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
+specification's ranges; every row was met there (doc/failures.md, Crossings).
 
 ## Commands
 
 ```
-make demo     # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
-make check    # the test command: netlists from source, unit tests, `signoff run` on each configuration in signoff/
+make demo       # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
+make check      # the test command: netlists, layout and extraction from source, unit tests, `signoff run` on each configuration in signoff/
+make layout     # the drawn core, build/layout/core.gds
+make crossings  # each block's shortest bench at the crossing corners, outside CI
 ```
 
 Both set themselves up on a fresh machine (a Python venv with numpy and matplotlib in build/),
 and .ci/run installs its apt packages and calls `make check`. They need the tools of this
-machine on PATH: ngspice, xschem, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's
-sign-off tool. signoff judges every row of signoff/rawtrack.toml (which includes the locked
-limits in signoff/rawtrack.limits.toml) at the corners tt, ss_cold, ss_hot and ff_hot, and its
-last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on signoff/pending, which `make check` prints at the end.
+machine on PATH: ngspice, xschem, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off tool. signoff judges every row of signoff/rawtrack.toml (which
+includes the locked limits in signoff/rawtrack.limits.toml), signoff/core.toml and
+signoff/schematic.toml at the corners tt, ss_cold, ss_hot and ff_hot, and its last line is its
+verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending, which `make check` prints at the end.
 
 ## Repository
 
@@ -148,7 +169,8 @@ item is on signoff/pending, which `make check` prints at the end.
 |---|---|
 | xschem/ | leaf schematics and symbols, their device lists (devices/) and place.py |
 | netlist/ | the hand-written assembly |
-| benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus |
-| signoff/ | rawtrack.toml (benches, cells, the project's own rows), the locked limits, pending |
-| tests/ | unit tests of the measurement scripts |
-| docs/ | review.md (design-review findings and their tests), failures.md |
+| layout/ | core.tcl (the drawn core), the finger merge of its extraction, the picture script |
+| benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; crossings/ |
+| signoff/ | rawtrack.toml (benches, cells, the project's own rows), core.toml, schematic.toml, the locked limits, pending |
+| tests/ | unit tests of the measurement and netlist scripts; faults/, the planted faults |
+| doc/ | design_review.rst (review findings and their tests), failures.md, plots |
