@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from operating import LIMIT, BenchError, corner_params, operating_point, run, small_signal
+from operating import BenchError, checked_point, corner_params, run, small_signal
 
 
 def read_complex(path):
@@ -74,24 +74,25 @@ def loop_gains(folder, params, levels):
     return dv["frequency"], dm, cm
 
 
+def report_margin(name, frequency, gain):
+    """Prints a loop's DC gain, unity-gain frequency and phase margin; returns the margin."""
+    try:
+        ugf, pm = margin(frequency, gain)
+    except BenchError as error:
+        raise BenchError(f"{name} loop: {error}")
+    print(f"loop_gain_{name}_db = {20 * np.log10(abs(gain[0])):.2f}")
+    print(f"ugf_{name}_mhz = {ugf / 1e6:.3f}")
+    print(f"pm_{name}_deg = {pm:.2f}")
+    return pm
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     params = corner_params()
-    levels, worst, report = operating_point(folder, params, "hold")
-    print("\n".join(report))
-    print(f"op_error_mv = {worst * 1e3:.4f}")
-    if worst > LIMIT:
-        raise BenchError("the operating point is more than 10 mV from the hold transient")
+    levels = checked_point(folder, params, "hold")
     frequency, dm, cm = loop_gains(folder, params, levels)
-    for name, gain in (("dm", dm), ("cm", cm)):
-        print(f"loop_gain_{name}_db = {20 * np.log10(abs(gain[0])):.2f}")
-    for name, gain in (("dm", dm), ("cm", cm)):
-        try:
-            ugf, pm = margin(frequency, gain)
-        except BenchError as error:
-            raise BenchError(f"{name} loop: {error}")
-        print(f"ugf_{name}_mhz = {ugf / 1e6:.3f}")
-        print(f"pm_{name}_deg = {pm:.2f}")
+    report_margin("dm", frequency, dm)
+    report_margin("cm", frequency, cm)
 
 
 if __name__ == "__main__":

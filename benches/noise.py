@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from operating import LIMIT, BenchError, corner_params, operating_point, run, small_signal
+from operating import BenchError, checked_point, corner_params, run, small_signal
 
 BAND = "dec 20 1k 100g"
 
@@ -29,10 +29,7 @@ PROBES = {
 
 
 def phase_noise(folder, params, phase):
-    levels, worst, report = operating_point(folder, params, phase)
-    print("\n".join(report))
-    if worst > LIMIT:
-        raise BenchError(f"the {phase} operating point is more than 10 mV from the transient")
+    levels = checked_point(folder, params, phase)
     probe, body = PROBES[phase]
     control = ["option sparse", "alter @vip[acmag] = 1", f"noise {probe} vip {BAND}", "setplot noise2",
                'echo "onoise_total = $&onoise_total"']

@@ -147,6 +147,17 @@ def operating_point(folder, params, phase):
     return levels, worst, report
 
 
+def checked_point(folder, params, phase):
+    """The phase's levels, after printing how far the operating point is from the transient;
+    beyond LIMIT the small-signal figures would describe another state, so the bench stops."""
+    levels, worst, report = operating_point(folder, params, phase)
+    print("\n".join(report))
+    print(f"op_error_{phase}_mv = {worst * 1e3:.4f}")
+    if worst > LIMIT:
+        raise BenchError(f"the {phase} operating point is more than 10 mV from the transient")
+    return levels
+
+
 def small_signal(phase, levels):
     """The deck body for AC or noise runs at the phase's operating point."""
     return controls(phase) + dc_paths(phase, levels)

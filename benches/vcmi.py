@@ -7,10 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from loop import margin, middlebrook, read_complex
-from operating import LIMIT, BenchError, corner_params, operating_point, run, small_signal
+from loop import middlebrook, read_complex, report_margin
+from operating import BenchError, checked_point, corner_params, run, small_signal
 
 
 def loop_gain(folder, params, phase, levels):
@@ -33,18 +31,9 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     params = corner_params()
     for phase in ("track", "hold"):
-        levels, worst, report = operating_point(folder, params, phase)
-        print("\n".join(report))
-        if worst > LIMIT:
-            raise BenchError(f"the {phase} operating point is more than 10 mV from the transient")
+        levels = checked_point(folder, params, phase)
         frequency, gain = loop_gain(folder, params, phase, levels)
-        try:
-            ugf, pm = margin(frequency, gain)
-        except BenchError as error:
-            raise BenchError(f"{phase}: {error}")
-        print(f"loop_gain_{phase}_db = {20 * np.log10(abs(gain[0])):.2f}")
-        print(f"ugf_{phase}_mhz = {ugf / 1e6:.3f}")
-        print(f"pm_{phase}_deg = {pm:.2f}")
+        pm = report_margin(phase, frequency, gain)
         print(f"pm_deg = {pm:.2f}")
 
 
