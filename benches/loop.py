@@ -4,12 +4,11 @@ configuration (command bench). Each loop is opened at one point with Middlebrook
 injection (a series voltage and a shunt current probe), which keeps the loading on both sides
 of the break: at the OTA inputs for the differential loop, at the CMFB node for the other."""
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from operating import BenchError, checked_point, corner_params, run, small_signal
+from operating import BenchError, checked_point, corner_params, run, run_bench, small_signal
 
 
 def read_complex(path):
@@ -96,8 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", main)

@@ -6,9 +6,8 @@ plates freeze when p1e opens), and the noise of the held differential output in 
 import math
 import os
 import re
-import sys
 
-from operating import BenchError, checked_point, corner_params, run, small_signal
+from operating import BenchError, checked_point, corner_params, run, run_bench, small_signal
 
 BAND = "dec 20 1k 100g"
 
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("noise", main)

@@ -9,6 +9,7 @@ levels are corrected until the operating point equals the transient's.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,3 +166,12 @@ def small_signal(phase, levels):
 
 def corner_params():
     return {"vdd": float(os.environ["SIGNOFF_VDD"]), "vcm": float(os.environ.get("SIGNOFF_VCM", "0.9"))}
+
+
+def run_bench(name, main):
+    """Runs a command bench's main; any failure is printed and exits non-zero, never a figure."""
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

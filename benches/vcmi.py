@@ -4,11 +4,10 @@ injection between its pair replica and its error pair. The buffer's load steps b
 in track it drives the OTA inputs and, behind the input switches, the sampling capacitors; in
 hold the top-plate switches are open and it drives almost nothing. Both are shown."""
 import os
-import sys
 from pathlib import Path
 
 from loop import middlebrook, read_complex, report_margin
-from operating import BenchError, checked_point, corner_params, run, small_signal
+from operating import checked_point, corner_params, run, run_bench, small_signal
 
 
 def loop_gain(folder, params, phase, levels):
@@ -38,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
-        print(f"vcmi: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("vcmi", main)
