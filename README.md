@@ -93,8 +93,8 @@ its offset row.
 
 Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 1447fa6, in a clean
 clone with an empty HOME on this 8-core machine, which took 6 min 13 s of wall time (32 min of
-CPU) against the 30 minutes aimed at. The same run on commit 10d409e, after a change to the
-benches' Python only, printed identical figures in 6 min 6 s. The specification's rows (signoff/rawtrack.toml) simulate
+CPU) against the 30 minutes aimed at. The same run on commits 10d409e and acfbac2, after changes
+to the benches' Python only, printed identical figures in 6 min 6 s and 6 min 30 s. The specification's rows (signoff/rawtrack.toml) simulate
 the drawn core from its C-only extraction, merged as described above, and every other block from
 its schematic. "Schematic" marks the design rows of signoff/schematic.toml, and "rc" the core's
 own configuration, whose extraction includes wiring resistance.
