@@ -20,6 +20,12 @@ T {phi2} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=run dir=in}
 L 4 -80 40 -60 40 {}
 T {run} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=init dir=in}
+L 4 -80 60 -60 60 {}
+T {init} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=rst_n dir=in}
+L 4 -80 80 -60 80 {}
+T {rst_n} -55 74 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=p1e dir=out}
 L 4 60 0 80 0 {}
 T {p1e} 55 -6 0 1 0.2 0.2 {}
@@ -44,9 +50,9 @@ T {p2} 55 114 0 1 0.2 0.2 {}
 B 5 77.5 137.5 82.5 142.5 {name=p2_b dir=out}
 L 4 60 140 80 140 {}
 T {p2_b} 55 134 0 1 0.2 0.2 {}
-B 5 77.5 157.5 82.5 162.5 {name=init dir=out}
+B 5 77.5 157.5 82.5 162.5 {name=preset dir=out}
 L 4 60 160 80 160 {}
-T {init} 55 154 0 1 0.2 0.2 {}
+T {preset} 55 154 0 1 0.2 0.2 {}
 B 5 77.5 177.5 82.5 182.5 {name=vdd dir=inout}
 L 4 60 180 80 180 {}
 T {vdd} 55 174 0 1 0.2 0.2 {}
