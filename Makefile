@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout extract picture test check demo crossings clean
+.PHONY: all venv schematics netlist layout extract picture test check demo crossings logic flow clean
 
 all: netlist
 
@@ -26,7 +26,8 @@ $(VENV)/done:
 schematics: $(SOURCES) xschem/place.py
 	python3 xschem/place.py $(SOURCES)
 
-# xschem netlists of the listed cells, each with the cells below it
+# xschem netlists of the listed cells, each with the cells below it, and the sequencer compiled
+# for the assembly's d_cosim instance
 netlist: schematics
 	mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && for cell in $(CELLS); do \
@@ -34,6 +35,7 @@ netlist: schematics
 	    -o ../build/netlist $$cell.sch >/dev/null || exit 1; \
 	  test -s ../build/netlist/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
 	done
+	iverilog -g2012 -o build/netlist/seq.vvp rtl/seq.sv
 
 # the drawn core; Magic starts from an empty folder, since it would read stale cells back
 layout: netlist
@@ -62,6 +64,14 @@ check: venv netlist extract test
 demo: venv extract
 	signoff sim signoff/rawtrack.toml sfdr --corner tt
 	python3 benches/demo_plot.py build/signoff/rawtrack.sim.sfdr/spec/sfdr/tt build/demo.png
+
+# the sequencer's testbench around the model and its reset test, in Icarus
+logic: venv
+	signoff sim signoff/rawtrack.toml logic
+
+# the sequencer through the stock ORFS flow, build/flow
+flow:
+	signoff sim signoff/rawtrack.toml flow
 
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh

@@ -16,13 +16,13 @@ def main(folder, png):
     wave = read_columns(folder / "sfdr_wave.txt", ["time", "vid", "vod"])
     held = read_columns(folder / "sfdr_held.txt", ["held"])["held"]
     sfdr = sfdr_db(held)[0]
-    instants = 2.955e-6 + np.arange(len(held)) * 1e-6
+    instants = 8.955e-6 + np.arange(len(held)) * 1e-6
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), dpi=90)
-    shown = wave["time"] < 20e-6
+    shown = (wave["time"] >= 6e-6) & (wave["time"] < 26e-6)
     top.plot(wave["time"][shown] * 1e6, wave["vid"][shown], label="input vip - vin", lw=1)
     top.plot(wave["time"][shown] * 1e6, wave["vod"][shown], label="output outp - outn", lw=1)
-    picked = instants < 20e-6
+    picked = instants < 26e-6
     top.plot(instants[picked] * 1e6, held[picked], "k.", label="held at the ADC instant")
     top.set_xlabel("time (us)")
     top.set_ylabel("differential (V)")

@@ -5,11 +5,11 @@
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 {vdd}
 
-* the hold of period 3 lasts 2.5 us, after the common mode has settled from reset
-Vphi1 phi1s 0 PWL(0 0 1n {vdd} 450n {vdd} 451n 0 1000n 0 1001n {vdd} 1450n {vdd} 1451n 0
-+ 2000n 0 2001n {vdd} 2450n {vdd} 2451n 0 3000n 0 3001n {vdd} 3450n {vdd} 3451n 0)
-Vphi2 phi2s 0 PWL(0 0 475n 0 476n {vdd} 975n {vdd} 976n 0 1475n 0 1476n {vdd} 1975n {vdd} 1976n 0
-+ 2475n 0 2476n {vdd} 2975n {vdd} 2976n 0 3475n 0 3476n {vdd} 5975n {vdd} 5976n 0)
+* the hold of period 9 lasts 2.5 us, two periods after the sequencer starts sampling
+Vphi1 phi1s phi1t PULSE(0 {vdd} 0 1n 1n 449n 1u 9)
+Vphi1t phi1t 0 PWL(9000n 0 9001n {vdd} 9450n {vdd} 9451n 0)
+Vphi2 phi2s phi2t PULSE(0 {vdd} 475n 1n 1n 499n 1u 9)
+Vphi2t phi2t 0 PWL(9475n 0 9476n {vdd} 11975n {vdd} 11976n 0)
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
 Vip vips 0 {vcm+0.25}
 Vin vins 0 {vcm-0.25}
@@ -17,13 +17,13 @@ Vin vins 0 {vcm-0.25}
 .control
 set num_threads=1
 save outp outn
-tran 1n 6u 0 2n
+tran 1n 12u 0 2n
 
 * from the end of a normal hold to 1 us later
-meas tran p1 find v(outp) at=3975n
-meas tran n1 find v(outn) at=3975n
-meas tran p2 find v(outp) at=4975n
-meas tran n2 find v(outn) at=4975n
+meas tran p1 find v(outp) at=9975n
+meas tran n1 find v(outn) at=9975n
+meas tran p2 find v(outp) at=10975n
+meas tran n2 find v(outn) at=10975n
 let droop_mv = abs((p2 - n2) - (p1 - n1)) * 1e3
 let droop_p_mv = (p2 - p1) * 1e3
 let droop_n_mv = (n2 - n1) * 1e3

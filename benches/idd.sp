@@ -13,8 +13,8 @@ Vin vins 0 {vcm}
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 12u 0 2n
-meas tran idd avg i(vdd) from=2u to=12u
+tran 1n 18u 0 2n
+meas tran idd avg i(vdd) from=8u to=18u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -14,12 +14,12 @@ Vin vins 0 {vcm}
 
 .control
 set num_threads=1
-save outp outn
-tran 2n 45u 0 5n
+save outp outn valid
+tran 2n 51u 0 5n
 
-* output common mode at the ADC instant of periods 5 to 44; the supply is up at 5 us
-let count = 40
-let cm = vector(40)
+* output common mode at the ADC instant of periods 5 to 50; the supply is up at 5 us
+let count = 46
+let cm = vector(46)
 let k = 0
 while k < count
   let instant = 5.955u + k * 1u
@@ -29,7 +29,13 @@ while k < count
   let k = k + 1
 end
 
-let instant = 5.955u + vector(40) * 1u
+let instant = 5.955u + vector(46) * 1u
+
+* valid from the sequencer, from the supply
+meas tran valid_rise when v(valid)=0.8 rise=1
+let valid_us = (valid_rise - 5u) * 1e6
+echo "valid_us = $&valid_us"
+
 set wr_vecnames
 set wr_singlescale
 setplot new

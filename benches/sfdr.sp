@@ -7,20 +7,21 @@
 .include $ROOT/benches/clocks.inc
 Vdd vdd 0 {vdd}
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
-Vip vips 0 SIN({vcm} 0.25 {fin})
-Vin vins 0 SIN({vcm} -0.25 {fin})
+* the sine starts with the sequencer's first sample, 7 us after reset
+Vip vips 0 SIN({vcm} 0.25 {fin} 6u)
+Vin vins 0 SIN({vcm} -0.25 {fin} 6u)
 
 .control
 set num_threads=1
 save outp outn vips vins
-tran 2n 66u 0 5n
+tran 2n 72u 0 5n
 
-* held differential output at the ADC instant of periods 2 to 65
+* held differential output at the ADC instant of periods 8 to 71
 let count = 64
 let held = vector(64)
 let k = 0
 while k < count
-  let instant = 2.955u + k * 1u
+  let instant = 8.955u + k * 1u
   meas tran sample find v(outp) at=$&instant
   meas tran sample_n find v(outn) at=$&instant
   let held[k] = sample - sample_n

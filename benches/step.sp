@@ -5,21 +5,22 @@
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 {vdd}
 
-* holds of periods 2 and 3 stretched to 2.5 us for the final value
-Vphi1 phi1s 0 PWL(0 0 1n {vdd} 450n {vdd} 451n 0 1000n 0 1001n {vdd} 1450n {vdd} 1451n 0
-+ 2000n 0 2001n {vdd} 2450n {vdd} 2451n 0 5000n 0 5001n {vdd} 5450n {vdd} 5451n 0)
-Vphi2 phi2s 0 PWL(0 0 475n 0 476n {vdd} 975n {vdd} 976n 0 1475n 0 1476n {vdd} 1975n {vdd} 1976n 0
-+ 2475n 0 2476n {vdd} 4975n {vdd} 4976n 0 5475n 0 5476n {vdd} 7975n {vdd} 7976n 0)
+* eight regular periods (reset, the sequencer's preset and the first sample), then the holds
+* of periods 8 and 11 stretched to 2.5 us for the final value
+Vphi1 phi1s phi1t PULSE(0 {vdd} 0 1n 1n 449n 1u 8)
+Vphi1t phi1t 0 PWL(8000n 0 8001n {vdd} 8450n {vdd} 8451n 0 11000n 0 11001n {vdd} 11450n {vdd} 11451n 0)
+Vphi2 phi2s phi2t PULSE(0 {vdd} 475n 1n 1n 499n 1u 8)
+Vphi2t phi2t 0 PWL(8475n 0 8476n {vdd} 10975n {vdd} 10976n 0 11475n 0 11476n {vdd} 13975n {vdd} 13976n 0)
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
 
 * -0.5 V, then +0.5 V, then -0.5 V differential
-Vip vips 0 PWL(0 {vcm-0.25} 1980n {vcm-0.25} 1981n {vcm+0.25} 4980n {vcm+0.25} 4981n {vcm-0.25})
-Vin vins 0 PWL(0 {vcm+0.25} 1980n {vcm+0.25} 1981n {vcm-0.25} 4980n {vcm-0.25} 4981n {vcm+0.25})
+Vip vips 0 PWL(0 {vcm-0.25} 7980n {vcm-0.25} 7981n {vcm+0.25} 10980n {vcm+0.25} 10981n {vcm-0.25})
+Vin vins 0 PWL(0 {vcm+0.25} 7980n {vcm+0.25} 7981n {vcm-0.25} 10980n {vcm-0.25} 10981n {vcm+0.25})
 
 .control
 set num_threads=1
 save outp outn
-tran 1n 8u 0 1n
+tran 1n 14u 0 1n
 let vod = v(outp) - v(outn)
 
 set wr_vecnames
@@ -30,16 +31,16 @@ wrdata step_wave.txt vod
 setplot new
 let hold_start = vector(2)
 let hold_final = vector(2)
-let hold_start[0] = 2475n
-let hold_final[0] = 4955n
-let hold_start[1] = 5475n
-let hold_final[1] = 7955n
+let hold_start[0] = 8475n
+let hold_final[0] = 10955n
+let hold_start[1] = 11475n
+let hold_final[1] = 13955n
 wrdata step_marks.txt hold_start hold_final
 setplot tran1
 
 * held minus sampled input at the ADC instant of a normal hold
-meas tran held_up find vod at=2955n
-meas tran held_down find vod at=5955n
+meas tran held_up find vod at=8955n
+meas tran held_down find vod at=11955n
 let err_up = (held_up - 0.5) * 1e3
 let err_down = (held_down + 0.5) * 1e3
 echo "held_err_mv = $&err_up"

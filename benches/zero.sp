@@ -13,13 +13,13 @@ Vin vins 0 {vcm}
 .control
 set num_threads=1
 save outp outn vips
-tran 1n 4u
+tran 1n 10u
 let vod = v(outp) - v(outn)
 
 * ADC instant: 20 ns before phi2 falls
-meas tran hold1 find vod at=1.955u
-meas tran hold2 find vod at=2.955u
-meas tran hold3 find vod at=3.955u
+meas tran hold1 find vod at=7.955u
+meas tran hold2 find vod at=8.955u
+meas tran hold3 find vod at=9.955u
 let mean = (hold1 + hold2 + hold3) / 3
 let err_uv = mean * 1e6
 let vos_mv = mean * 1e3
@@ -27,8 +27,8 @@ echo "err_uv = $&err_uv"
 echo "vos_mv = $&vos_mv"
 
 * output common mode at the last ADC instant
-meas tran cm_p find v(outp) at=3.955u
-meas tran cm_n find v(outn) at=3.955u
+meas tran cm_p find v(outp) at=9.955u
+meas tran cm_n find v(outn) at=9.955u
 let cm_v = (cm_p + cm_n) / 2
 echo "cm_v = $&cm_v"
 let vin_cm = v(vips)[0]

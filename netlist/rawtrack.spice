@@ -2,9 +2,16 @@
 
 .subckt rawtrack vip vin outp outn phi1 phi2 rst_n iref vcmref valid vdd vss
 
-* clock phases; rst_n gates run inside, so the logic's outputs only act once it is out of reset.
-* Until the sequencer drives them, run is tied high and init low.
-Xphases phi1 phi2 vdd vss rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss phases
+* sequencer (rtl/seq.sv, compiled by make netlist) on the falling edge of phi2; pd tied low
+Aseq_in [phi2 rst_n vss] [clock_d rst_n_d pd_d] seq_in
+Aseq [clock_d rst_n_d pd_d] [run_d init_d valid_d] seq_logic
+Aseq_out [run_d init_d valid_d] [run init valid] seq_out
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/netlist/seq.vvp"]
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+
+* clock phases; rst_n gates run inside, so the logic's outputs only act once it is out of reset
+Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss phases
 
 * references from iref
 Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss bias
@@ -26,8 +33,5 @@ Xsampler bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss sampler
 * The CMFB output and the OTA's CMFB input are separate core pins, joined here,
 * so that the loop bench can open the common-mode loop.
 Xcore xn xp outp outn cmfb cmfb vbp vbpc vbn vbnc vcmref vbcm p1 p1_b p2 p2_b preset vdd vss core
-
-* valid stays low until the sequencer drives it
-XMvalid valid vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -1,0 +1,146 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of seq around the real-number model of the hold path. The model's
+// phases are gated by a behavioural copy of the phase drivers' run latch, as in the assembly.
+module seq_tb;
+
+    localparam int INIT_PERIODS = 4;
+    localparam int SETTLE_PERIODS = 28;
+    localparam int SYNC_PERIODS = 2;
+    localparam int RUN_EDGE = SYNC_PERIODS + INIT_PERIODS;
+    localparam int VALID_EDGE = RUN_EDGE + SETTLE_PERIODS;
+
+    // 1.0 Vpp differential at 0.9 V, coherent with the clock (bin 29 of 64)
+    localparam real VCM = 0.9;
+    localparam real AMPLITUDE = 0.25;
+    localparam real FREQUENCY = 29.0 / 64.0 * 1.0e6;
+    localparam real PI = 3.141592653589793;
+
+    // twice the held gain error row's limit
+    localparam real TOLERANCE = 1.0e-3;
+
+    // the gap after phi2 falls and before phi1 rises
+    localparam realtime GAP = 25.0;
+
+    localparam realtime RELEASE_FIRST = 991.0;
+    localparam realtime ASSERT_SECOND = 60_300.0;
+    localparam realtime RELEASE_SECOND = 62_991.0;
+    localparam realtime STOP = 115_000.0;
+
+    logic phi1 = 1'b0;
+    logic phi2 = 1'b0;
+    logic rst_n = 1'b1;
+    logic run, init, valid;
+    real vip = VCM;
+    real vin = VCM;
+    real outp, outn;
+
+    int failures = 0;
+    int reported = 0;
+    int held_checked = 0;
+    int edges = 0;
+    realtime last_fall = -1.0e9;
+    real sampled = 0.0;
+
+    seq dut (.clk(phi2), .rst_n(rst_n), .pd(1'b0), .run(run), .init(init), .valid(valid));
+
+    // The phase drivers' run latch is open while phi1 is high. While it holds run low, the
+    // preset keeps the sampling phase on and the hold phase off.
+    logic latched = 1'b0;
+    logic model_phi1, model_phi2;
+
+    always_latch
+        if (phi1)
+            latched = run & rst_n & ~init;
+
+    assign model_phi1 = latched ? phi1 : 1'b1;
+    assign model_phi2 = latched & phi2;
+
+    rawtrack_sh model (.vip(vip), .vin(vin), .phi1(model_phi1), .phi2(model_phi2),
+                       .outp(outp), .outn(outn));
+
+    task automatic fail(input string message);
+        failures++;
+        if (reported < 20) begin
+            reported++;
+            $display("%t: %s", $realtime, message);
+        end
+    endtask
+
+    initial
+        $timeformat(-9, 1, " ns", 0);
+
+    // clocks: phi1 0 to 450 ns, phi2 475 to 975 ns
+    initial
+        forever begin
+            phi1 = 1'b1;
+            #450 phi1 = 1'b0;
+            #25 phi2 = 1'b1;
+            #500 phi2 = 1'b0;
+            #25;
+        end
+
+    // input
+    always #1 begin
+        vip = VCM + AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1.0e-9);
+        vin = 2.0 * VCM - vip;
+    end
+
+    // reset, released twice
+    initial begin
+        #1 rst_n = 1'b0;
+        #(RELEASE_FIRST - 1.0) rst_n = 1'b1;
+        #(ASSERT_SECOND - RELEASE_FIRST) rst_n = 1'b0;
+        #(RELEASE_SECOND - ASSERT_SECOND) rst_n = 1'b1;
+        #(STOP - RELEASE_SECOND);
+        if (held_checked < 40)
+            fail($sformatf("only %0d held samples checked", held_checked));
+        $display("held samples checked: %0d", held_checked);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // sequence: phi2 falling edges since rst_n rose
+    always @(negedge phi2) begin
+        last_fall = $realtime;
+        edges = rst_n ? edges + 1 : 0;
+        #5;
+        if (!rst_n) begin
+            if ({valid, run, init} !== 3'b001)
+                fail($sformatf("in reset: valid run init = %b, expected 001", {valid, run, init}));
+        end else begin
+            if (init !== (edges < RUN_EDGE))
+                fail($sformatf("edge %0d after release: init = %b", edges, init));
+            if (run !== (edges >= RUN_EDGE))
+                fail($sformatf("edge %0d after release: run = %b", edges, run));
+            if (valid !== (edges >= VALID_EDGE))
+                fail($sformatf("edge %0d after release: valid = %b", edges, valid));
+        end
+    end
+
+    // outputs change only in the gap after phi2 falls, or when reset is asserted
+    always @(run, init, valid) begin
+        if (rst_n === 1'b1
+                && !(phi1 === 1'b0 && phi2 === 1'b0 && $realtime - last_fall < GAP))
+            fail($sformatf("output change outside the gap: valid run init = %b", {valid, run, init}));
+        // Icarus gives $isunknown of a concatenation as 1, so we test the reduction XOR
+        if ($realtime >= 1.0 && (^{valid, run, init}) === 1'bx)
+            fail($sformatf("unknown output: valid run init = %b", {valid, run, init}));
+        if (run === 1'b1 && init === 1'b1)
+            fail("run and init are both high");
+    end
+
+    // held samples once valid is high, at the ADC instant 20 ns before phi2 falls
+    always @(negedge model_phi1)
+        sampled = vip - vin;
+
+    always @(posedge phi2) begin
+        #480;
+        if (valid === 1'b1) begin
+            held_checked++;
+            if ((outp - outn - sampled) > TOLERANCE || (sampled - (outp - outn)) > TOLERANCE)
+                fail($sformatf("held %.6f V for a sampled %.6f V", outp - outn, sampled));
+        end
+    end
+
+endmodule
