@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of seq: rst_n asserted and released with the clock stopped, then released 2 ns
-// before, at, and 2 ns after a phi2 falling edge, and an illegal state written into the
-// sequencer. Any unknown output after the first assertion is a failure.
+// Reset test of seq in Icarus: any unknown output after the first assertion of rst_n fails.
 module seq_reset_tb;
 
     localparam int INIT_PERIODS = 4;
@@ -38,8 +36,8 @@ module seq_reset_tb;
             fail($sformatf("%s: valid run init = %b, expected %b", when, outputs, expected));
     endtask
 
-    // phi2 high 475 to 975 ns of every period while the clock runs; next_fall is the time of
-    // the coming falling edge
+    // phi2 is high from 475 to 975 ns of each period while the clock runs, and next_fall
+    // holds the time of its coming fall
     initial begin
         $timeformat(-9, 1, " ns", 0);
         forever begin
@@ -51,8 +49,8 @@ module seq_reset_tb;
         end
     end
 
-    // any unknown output once reset has been asserted; run and init are never high together
-    // and never both low before valid, except in an illegal state written by the test
+    // Exactly one of run and init is high at any time, except in an illegal state that the
+    // test writes.
     always @(outputs or armed) begin
         if (armed && (^outputs) === 1'bx)
             fail($sformatf("unknown output: valid run init = %b", outputs));

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of seq around the real-number model of the hold path. The model's
-// phases are gated by a behavioural copy of the phase drivers' run latch, as in the assembly.
+// Self-checking testbench of seq around the real-number model of the hold path.
 module seq_tb;
 
     localparam int INIT_PERIODS = 4;
