@@ -1,22 +1,25 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the rawtrack hold path, differential, in volts and seconds.
-// While phi1 is high the sampled node tracks vip - vin through a first-order lag, and it freezes
-// when phi1 falls; the top plates' charge injection adds a pedestal there. In hold (phi2) the
-// differential output slews, then settles with one time constant, toward the held transfer of
-// that sample, and droops. While phi1 is high the outputs are shorted at the output common mode.
+// While phi1 is high the sampled node tracks vip - vin through a first-order lag and the outputs
+// are shorted at the output common mode; when phi1 falls the sample is frozen and the released
+// outputs take a pedestal. In hold (phi2) the flip shares charge onto the outputs at once, and the
+// OTA then slews and settles with one time constant toward the held transfer, which droops.
+// The defaults are what `signoff sim signoff/rawtrack.toml model --corner tt` fitted to the
+// circuit of commit 1758a05 (extracted core, input common mode 0.9 V).
 module rawtrack_sh #(
-  parameter real GAIN_ERROR = -3.2e-4,  // held/sampled - 1, linear part
-  parameter real A2 = 0.0,              // 2nd-order term, 1/V
-  parameter real A3 = 0.0,              // 3rd-order term, 1/V^2
-  parameter real OFFSET = -19e-6,       // OTA offset referred to the held output, V
-  parameter real PEDESTAL = 0.0,        // top plates' charge injection, held output, V
-  parameter real TAU = 12e-9,           // settling time constant in hold, s
-  parameter real SLEW = 15e6,           // differential slew limit in hold, V/s
-  parameter real DROOP = 0.0,           // differential droop in hold, V/s
-  parameter real TRACK_TAU = 7e-9,      // sampling network's lag, s
+  parameter real GAIN_ERROR = -2.87e-4, // held/sampled - 1, linear part
+  parameter real A2 = 1.4e-6,           // 2nd-order term, 1/V
+  parameter real A3 = -6.8e-5,          // 3rd-order term, 1/V^2
+  parameter real OFFSET = -9.3e-6,      // held output at zero input, V
+  parameter real PEDESTAL = 0.66e-3,    // output when the short opens, zero input, V
+  parameter real TRACK_TAU = 10.4e-9,   // sampling lag behind the falling edge of phi1, s
+  parameter real SHARE = 0.47,          // part of the step that the flip's charge sharing takes
+  parameter real TAU = 9.9e-9,          // settling time constant in hold, s
+  parameter real SLEW = 13.3e6,         // differential slew limit in hold, V/s
+  parameter real DROOP = -0.19,         // differential droop in hold, V/s
   parameter real VCM_OUT = 0.8,         // output common mode, V
-  parameter real STEP = 1e-9            // update interval, s
+  parameter real STEP = 1e-9            // update interval, s (plusarg step)
 ) (
   input  real  vip,
   input  real  vin,
@@ -27,7 +30,7 @@ module rawtrack_sh #(
 );
 
   // parameters, each replaceable by a plusarg of its own name in lower case
-  real gain_error, a2, a3, offset, pedestal, tau, slew, droop, track_tau, vcm_out;
+  real gain_error, a2, a3, offset, pedestal, track_tau, share, tau, slew, droop, vcm_out, step;
 
   initial begin
     gain_error = GAIN_ERROR;
@@ -35,21 +38,25 @@ module rawtrack_sh #(
     a3 = A3;
     offset = OFFSET;
     pedestal = PEDESTAL;
+    track_tau = TRACK_TAU;
+    share = SHARE;
     tau = TAU;
     slew = SLEW;
     droop = DROOP;
-    track_tau = TRACK_TAU;
     vcm_out = VCM_OUT;
+    step = STEP;
     void'($value$plusargs("gain_error=%g", gain_error));
     void'($value$plusargs("a2=%g", a2));
     void'($value$plusargs("a3=%g", a3));
     void'($value$plusargs("offset=%g", offset));
     void'($value$plusargs("pedestal=%g", pedestal));
+    void'($value$plusargs("track_tau=%g", track_tau));
+    void'($value$plusargs("share=%g", share));
     void'($value$plusargs("tau=%g", tau));
     void'($value$plusargs("slew=%g", slew));
     void'($value$plusargs("droop=%g", droop));
-    void'($value$plusargs("track_tau=%g", track_tau));
     void'($value$plusargs("vcm_out=%g", vcm_out));
+    void'($value$plusargs("step=%g", step));
   end
 
   real sampled = 0.0;    // tracked, then held, input
@@ -67,6 +74,10 @@ module rawtrack_sh #(
     return $realtime * 1e-9;
   endfunction
 
+  function automatic real target(input real t);
+    return transfer(sampled) + droop * (t - hold_start);
+  endfunction
+
   // Both phases high or either unknown has no defined output. The outputs are then NaN, so
   // that any check of a held value fails.
   function automatic logic defined();
@@ -75,14 +86,12 @@ module rawtrack_sh #(
 
   // every state from the last update to time t, in the phase that held over that interval
   task automatic advance(input real t);
-    real dt, target, move;
+    real dt, move;
     dt = t - last;
     if (dt > 0.0 && tracking) begin
       sampled += (vip - vin - sampled) * (1.0 - $exp(-dt / track_tau));
-      vod = 0.0;
     end else if (dt > 0.0 && holding) begin
-      target = transfer(sampled) + droop * (t - hold_start);
-      move = (target - vod) * (1.0 - $exp(-dt / tau));
+      move = (target(t) - vod) * (1.0 - $exp(-dt / tau));
       if (move > slew * dt) move = slew * dt;
       if (move < -slew * dt) move = -slew * dt;
       vod += move;
@@ -100,9 +109,13 @@ module rawtrack_sh #(
     end
   endfunction
 
-  always #(STEP * 1e9) begin
-    advance(now());
-    drive();
+  initial begin
+    #0.0;
+    forever begin
+      #(step * 1e9);
+      advance(now());
+      drive();
+    end
   end
 
   always @(phi1 or phi2) begin
@@ -111,14 +124,16 @@ module rawtrack_sh #(
       tracking = 1'b0;
       holding = 1'b0;
     end else begin
-      // end of sampling: the top plates open and take their charge injection
-      if (tracking && !phi1)
-        sampled += pedestal;
-      if (phi2 && !holding)
-        hold_start = now();
-      // output short
+      // output short, and its release
       if (phi1)
         vod = 0.0;
+      else if (tracking)
+        vod = pedestal;
+      // flip
+      if (phi2 && !holding) begin
+        hold_start = now();
+        vod += share * (target(hold_start) - vod);
+      end
       tracking = phi1;
       holding = phi2;
     end
