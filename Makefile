@@ -12,7 +12,7 @@ CELLS := bootsw sampler core bias phases
 SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout extract picture test check demo crossings clean
+.PHONY: all venv schematics netlist layout extract picture test check demo model crossings clean
 
 all: netlist
 
@@ -62,6 +62,10 @@ check: venv netlist extract test
 demo: venv extract
 	signoff sim signoff/rawtrack.toml sfdr --corner tt
 	python3 benches/demo_plot.py build/signoff/rawtrack.sim.sfdr/spec/sfdr/tt build/demo.png
+
+# the real-number model alone at its typical parameters: build/model_spectrum.png, its 4096-sample spectrum
+model: venv
+	python3 benches/model_spectrum.py build/model build/model_spectrum.png
 
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh

@@ -85,9 +85,13 @@ def simulate(folder, name, body, saves, stop, max_step, waves):
 
 
 def read_wave(path, names, stop):
-    """Columns of a wrdata file by name; the record must reach `stop` and hold only numbers."""
+    """Columns of a wrdata file by name, after any leading '#' lines; the record must reach
+    `stop` and hold only numbers."""
     with open(path) as handle:
-        header = handle.readline().split()
+        header = handle.readline()
+        while header.startswith("#"):
+            header = handle.readline()
+        header = header.split()
         if header != names:
             raise BenchError(f"{path}: columns {header}, expected {names}")
         try:
@@ -240,10 +244,10 @@ def sine_terms(held, signal_bin, amplitude, frequency, first_instant):
 
 
 def zero_terms(wave):
-    """Offset: the mean held output at zero input. Pedestal: the mean output just before the
-    flip, where the released output short has left it."""
+    """The mean held output at zero input (at the ADC instant), and the pedestal: the mean
+    output just before the flip, where the released output short has left it."""
     periods = first_sample() + np.arange(ZERO_COUNT) * PERIOD
-    return {"offset": float(np.mean(at(wave, periods + ADC_INSTANT))),
+    return {"zero_held": float(np.mean(at(wave, periods + ADC_INSTANT))),
             "pedestal": float(np.mean(at(wave, periods + PHI2_RISE - 0.5e-9)))}
 
 
@@ -321,13 +325,26 @@ def ramp_error(model, transistors):
     return float(difference[worst]), worst
 
 
+def fitted(held_sine, zero, step):
+    """Every model parameter from the three runs. The model droops from the flip on, so its
+    offset is the zero-input held output less the droop up to the ADC instant."""
+    frequency = SINE_BIN / SINE_COUNT / PERIOD
+    parameters = sine_terms(held_sine, SINE_BIN, AMPLITUDE, frequency, first_sample() + PHI1_FALL)
+    parameters.update(zero_terms(zero))
+    parameters.update(step_terms(step))
+    parameters["offset"] = parameters["zero_held"] - parameters["droop"] * (ADC_INSTANT - PHI2_RISE)
+    if not all(math.isfinite(value) for value in parameters.values()):
+        raise BenchError(f"a model parameter is not a number: {parameters}")
+    return parameters
+
+
 # ---- model runs ---------------------------------------------------------------
 
 PLUSARGS = ["gain_error", "a2", "a3", "offset", "pedestal", "track_tau", "share", "tau", "slew", "droop"]
 
 
 def compile_model(folder):
-    binary = Path(folder) / "rawtrack_sh.vvp"
+    binary = Path(folder).resolve() / "rawtrack_sh.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH)],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -336,9 +353,10 @@ def compile_model(folder):
 
 
 def model_run(folder, binary, name, parameters, count, stimulus, step=1e-9):
-    """Held samples of the model from the testbench, one a line; exactly `count` of them."""
-    out = Path(folder) / f"{name}.txt"
-    arguments = [f"+{key}={parameters[key]:.12g}" for key in PLUSARGS]
+    """Held samples of the model from the testbench, one a line; exactly `count` of them. With
+    parameters None the model keeps its defaults."""
+    out = Path(folder).resolve() / f"{name}.txt"
+    arguments = [f"+{key}={parameters[key]:.12g}" for key in PLUSARGS] if parameters is not None else []
     arguments += [f"+{key}={value}" for key, value in stimulus.items()]
     arguments += [f"+out={out}", f"+count={count}", f"+run_start={RUN_START:.9g}",
                   f"+first={first_sample():.9g}", f"+step={step:.6g}", f"+input_step={step / 2:.6g}"]
@@ -355,6 +373,13 @@ def model_run(folder, binary, name, parameters, count, stimulus, step=1e-9):
     return held
 
 
+def model_spectrum(folder, binary, parameters):
+    """Held samples of a coherent full-scale sine near the sfdr row's frequency. The model is
+    linear but for its transfer, so a 5 ns update serves."""
+    sine = {"stimulus": "sine", "amplitude": AMPLITUDE, "frequency": f"{MODEL_BIN / MODEL_COUNT / PERIOD:.12g}"}
+    return model_run(folder, binary, "model_sine", parameters, MODEL_COUNT, sine, step=5e-9)
+
+
 # ---- bench --------------------------------------------------------------------
 
 
@@ -367,19 +392,14 @@ def main():
         sine, zero, step = runs.result()
         ramp = ramp.result()
 
-    frequency = SINE_BIN / SINE_COUNT / PERIOD
-    held = at(sine, held_instants(SINE_COUNT))
-    parameters = sine_terms(held, SINE_BIN, AMPLITUDE, frequency, first_sample() + PHI1_FALL)
-    parameters.update(zero_terms(zero))
-    parameters.update(step_terms(step))
-    if not all(math.isfinite(value) for value in parameters.values()):
-        raise BenchError(f"a model parameter is not a number: {parameters}")
+    parameters = fitted(at(sine, held_instants(SINE_COUNT)), zero, step)
 
     print(f"gain_error_pct = {parameters['gain_error'] * 100:.5f}")
     print(f"a2_per_v = {parameters['a2']:.4e}")
     print(f"a3_per_v2 = {parameters['a3']:.4e}")
     print(f"hd2_quadrature_uv = {parameters['hd2_quadrature'] * 1e6:.3f}")
     print(f"hd3_quadrature_uv = {parameters['hd3_quadrature'] * 1e6:.3f}")
+    print(f"zero_held_uv = {parameters['zero_held'] * 1e6:.3f}")
     print(f"offset_uv = {parameters['offset'] * 1e6:.3f}")
     print(f"offset_sine_uv = {parameters['offset_sine'] * 1e6:.3f}")
     print(f"pedestal_mv = {parameters['pedestal'] * 1e3:.4f}")
@@ -396,9 +416,8 @@ def main():
     stimulus = {"stimulus": "ramp", "amplitude": AMPLITUDE, "ramp_start": f"{start:.9g}", "ramp_end": f"{end:.9g}"}
     transistors = at(ramp, held_instants(RAMP_COUNT))
     perturbed = dict(parameters, gain_error=parameters["gain_error"] + PERTURBATION)
-    sine = {"stimulus": "sine", "amplitude": AMPLITUDE, "frequency": f"{MODEL_BIN / MODEL_COUNT / PERIOD:.12g}"}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        spectrum = pool.submit(model_run, folder, binary, "model_sine", parameters, MODEL_COUNT, sine, step=5e-9)
+        spectrum = pool.submit(model_spectrum, folder, binary, parameters)
         nominal = pool.submit(model_run, folder, binary, "model_ramp", parameters, RAMP_COUNT, stimulus)
         wrong = pool.submit(model_run, folder, binary, "model_ramp_perturbed", perturbed, RAMP_COUNT, stimulus)
         spectrum, nominal, wrong = spectrum.result(), nominal.result(), wrong.result()
