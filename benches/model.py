@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Real-number model of the hold path against the transistors (command bench).
-
-Short transistor runs at the corner give the model its parameters: a slow sine's held samples
-(gain error, 2nd and 3rd-order terms, the sampling lag), a zero-input run (offset, pedestal), and
-two stretched holds after full-scale steps (slew, time constant, droop). The model then runs on
-a slow full-scale ramp that the transistors run too, and the held samples are compared; the ramp
-gives the model nothing. A copy of the model with its gain error perturbed runs on the same
-ramp, and a 4096-sample sine on the model gives its SFDR.
+"""Real-number model of the hold path against the transistors (command bench). The model takes
+its parameters from short transistor runs at the corner (a slow sine, a zero-input run, two
+stretched holds); the slow ramp that both then run only compares them.
 """
 import concurrent.futures
 import math
@@ -26,8 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "rawtrack_sh.sv"
 TESTBENCH = ROOT / "model" / "rawtrack_sh_tb.sv"
 
-# Bench timing. RUN_START is the first period in which the phase drivers run; the reset is
-# released 9 ns before it. Every deck and model run counts its periods from it.
+# Bench timing. RUN_START is the first period in which the phase drivers run, and every deck
+# and model run counts its periods from it; the reset is released 9 ns before it. Samples are
+# taken from SETTLE_PERIODS later.
 PERIOD = 1e-6
 RUN_START = 1e-6
 RESET_RELEASE = RUN_START - 9e-9
