@@ -11,7 +11,7 @@ module rawtrack_sh #(
   parameter real GAIN_ERROR = -2.87e-4, // held/sampled - 1, linear part
   parameter real A2 = 1.4e-6,           // 2nd-order term, 1/V
   parameter real A3 = -6.8e-5,          // 3rd-order term, 1/V^2
-  parameter real OFFSET = -9.3e-6,      // held output at zero input, V
+  parameter real OFFSET = -9.2e-6,      // held output at zero input before any droop, V
   parameter real PEDESTAL = 0.66e-3,    // output when the short opens, zero input, V
   parameter real TRACK_TAU = 10.4e-9,   // sampling lag behind the falling edge of phi1, s
   parameter real SHARE = 0.47,          // part of the step that the flip's charge sharing takes
