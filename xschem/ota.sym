@@ -7,42 +7,44 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
-L 4 -80 0 -60 0 {}
-T {inp} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
-L 4 -80 20 -60 20 {}
-T {inn} -55 14 0 0 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=outp dir=out}
-L 4 60 0 80 0 {}
-T {outp} 55 -6 0 1 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
-L 4 60 20 80 20 {}
-T {outn} 55 14 0 1 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=cmfb dir=in}
-L 4 -80 40 -60 40 {}
-T {cmfb} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbp dir=in}
-L 4 -80 60 -60 60 {}
-T {vbp} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vbpc dir=in}
-L 4 -80 80 -60 80 {}
-T {vbpc} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vbn dir=in}
-L 4 -80 100 -60 100 {}
-T {vbn} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vbnc dir=in}
-L 4 -80 120 -60 120 {}
-T {vbnc} -55 114 0 0 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
-L 4 60 40 80 40 {}
-T {vdd} 55 34 0 1 0.2 0.2 {}
-B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
-L 4 60 60 80 60 {}
-T {vss} 55 54 0 1 0.2 0.2 {}
-T {@symname} -30 145 0 0 0.25 0.25 {}
-T {@name} -30 -40 0 0 0.25 0.25 {}
+P 4 5 -100 -100 100 -100 100 100 -100 100 -100 -100 {}
+L 4 -40 -50 -40 50 {}
+L 4 -40 -50 40 0 {}
+L 4 -40 50 40 0 {}
+T {+} -35 -32 0 0 0.25 0.25 {}
+T {-} -35 12 0 0 0.25 0.25 {}
+L 4 -120 -40 -100 -40 {}
+T {inp} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=inp dir=in}
+L 4 -120 40 -100 40 {}
+T {inn} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=in}
+L 4 100 40 120 40 {}
+T {outp} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=outp dir=out}
+L 4 100 -40 120 -40 {}
+T {outn} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=outn dir=out}
+L 4 40 100 40 120 {}
+T {cmfb} 46 95 1 1 0.2 0.2 {}
+B 5 37.5 117.5 42.5 122.5 {name=cmfb dir=in}
+L 4 -40 -120 -40 -100 {}
+T {vbp} -34 -95 1 0 0.2 0.2 {}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=vbp dir=in}
+L 4 0 -120 0 -100 {}
+T {vbpc} 6 -95 1 0 0.2 0.2 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vbpc dir=in}
+L 4 40 -120 40 -100 {}
+T {vbn} 46 -95 1 0 0.2 0.2 {}
+B 5 37.5 -122.5 42.5 -117.5 {name=vbn dir=in}
+L 4 80 -120 80 -100 {}
+T {vbnc} 86 -95 1 0 0.2 0.2 {}
+B 5 77.5 -122.5 82.5 -117.5 {name=vbnc dir=in}
+L 4 -80 -120 -80 -100 {}
+T {vdd} -74 -95 1 0 0.2 0.2 {}
+B 5 -82.5 -122.5 -77.5 -117.5 {name=vdd dir=inout}
+L 4 -80 100 -80 120 {}
+T {vss} -74 95 1 1 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}
+T {@symname} -100 125 0 0 0.25 0.25 {}
+T {@name} -100 -140 0 0 0.25 0.25 {}
