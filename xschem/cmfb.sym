@@ -7,45 +7,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=outp dir=in}
-L 4 -80 0 -60 0 {}
-T {outp} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=outn dir=in}
-L 4 -80 20 -60 20 {}
-T {outn} -55 14 0 0 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=cmfb dir=out}
-L 4 60 0 80 0 {}
-T {cmfb} 55 -6 0 1 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=vcmo dir=in}
-L 4 -80 40 -60 40 {}
-T {vcmo} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbcm dir=in}
-L 4 -80 60 -60 60 {}
-T {vbcm} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=p1 dir=in}
-L 4 -80 80 -60 80 {}
-T {p1} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=p1_b dir=in}
-L 4 -80 100 -60 100 {}
-T {p1_b} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=p2 dir=in}
-L 4 -80 120 -60 120 {}
-T {p2} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=p2_b dir=in}
-L 4 -80 140 -60 140 {}
-T {p2_b} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=init dir=in}
-L 4 -80 160 -60 160 {}
-T {init} -55 154 0 0 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
-L 4 60 20 80 20 {}
-T {vdd} 55 14 0 1 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
-L 4 60 40 80 40 {}
-T {vss} 55 34 0 1 0.2 0.2 {}
-T {@symname} -30 185 0 0 0.25 0.25 {}
-T {@name} -30 -40 0 0 0.25 0.25 {}
+P 4 5 -120 -100 120 -100 120 100 -120 100 -120 -100 {}
+L 4 -140 40 -120 40 {}
+T {outp} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=outp dir=in}
+L 4 -140 -40 -120 -40 {}
+T {outn} -115 -46 0 0 0.2 0.2 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=outn dir=in}
+L 4 120 0 140 0 {}
+T {cmfb} 115 -6 0 1 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=cmfb dir=out}
+L 4 -20 -120 -20 -100 {}
+T {vcmo} -14 -95 1 0 0.2 0.2 {}
+B 5 -22.5 -122.5 -17.5 -117.5 {name=vcmo dir=in}
+L 4 20 -120 20 -100 {}
+T {vbcm} 26 -95 1 0 0.2 0.2 {}
+B 5 17.5 -122.5 22.5 -117.5 {name=vbcm dir=in}
+L 4 -60 100 -60 120 {}
+T {p1} -54 95 1 1 0.2 0.2 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=p1 dir=in}
+L 4 -20 100 -20 120 {}
+T {p1_b} -14 95 1 1 0.2 0.2 {}
+B 5 -22.5 117.5 -17.5 122.5 {name=p1_b dir=in}
+L 4 20 100 20 120 {}
+T {p2} 26 95 1 1 0.2 0.2 {}
+B 5 17.5 117.5 22.5 122.5 {name=p2 dir=in}
+L 4 60 100 60 120 {}
+T {p2_b} 66 95 1 1 0.2 0.2 {}
+B 5 57.5 117.5 62.5 122.5 {name=p2_b dir=in}
+L 4 100 100 100 120 {}
+T {init} 106 95 1 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=init dir=in}
+L 4 -100 -120 -100 -100 {}
+T {vdd} -94 -95 1 0 0.2 0.2 {}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=vdd dir=inout}
+L 4 -100 100 -100 120 {}
+T {vss} -94 95 1 1 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
+T {@symname} -120 125 0 0 0.25 0.25 {}
+T {@name} -120 -140 0 0 0.25 0.25 {}
