@@ -44,5 +44,5 @@ B 5 -102.5 -122.5 -97.5 -117.5 {name=vdd dir=inout}
 L 4 -100 100 -100 120 {}
 T {vss} -94 95 1 1 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
-T {@symname} -120 125 0 0 0.25 0.25 {}
-T {@name} -120 -140 0 0 0.25 0.25 {}
+T {@symname} 125 105 0 0 0.25 0.25 {}
+T {@name} 125 -125 0 0 0.25 0.25 {}

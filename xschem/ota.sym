@@ -46,5 +46,5 @@ B 5 -82.5 -122.5 -77.5 -117.5 {name=vdd dir=inout}
 L 4 -80 100 -80 120 {}
 T {vss} -74 95 1 1 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}
-T {@symname} -100 125 0 0 0.25 0.25 {}
-T {@name} -100 -140 0 0 0.25 0.25 {}
+T {@symname} 105 105 0 0 0.25 0.25 {}
+T {@name} 105 -125 0 0 0.25 0.25 {}

@@ -29,3 +29,4 @@ before it compares, so its own count is lower. Each row was run on the commit th
 | sampler | 17 (8 MIM, 5 MOS, 4 wire loads) | circuits match uniquely, no property error | identical but for the path comments |
 | ota | 19 MOS | circuits match uniquely, no property error (compared inside core) | identical but for the path comments |
 | cmfb | 20 (4 MIM, 16 MOS) | circuits match uniquely, no property error (compared inside core) | identical but for the path comments |
+| core | 2 (ota and cmfb) | circuits match uniquely, no property error | identical but for the path comments |
