@@ -33,3 +33,4 @@ before it compares, so its own count is lower. Each row was run on the commit th
 | bias | 22 (20 MOS, 1 resistor, the vcmibuf instance) | circuits match uniquely, no property error | identical but for the path comments |
 | vcmibuf | 19 (9 resistors, 9 MOS, 1 MIM) | circuits match uniquely, no property error (compared inside bias) | identical but for the path comments |
 | bootsw | 14 (11 MOS, 1 MIM, 2 wire loads) | circuits match uniquely, no property error | identical but for the path comments |
+| phases | 126 MOS | circuits match uniquely, no property error | identical but for the path comments |
