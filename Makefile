@@ -7,12 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LEAVES :=
 CELLS := bootsw sampler core bias phases
-SOURCES := $(LEAVES:%=xschem/devices/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist layout extract picture test check demo crossings clean
+.PHONY: all venv netlist layout extract picture test check demo crossings clean
 
 all: netlist
 
@@ -22,12 +20,8 @@ $(VENV)/done:
 	$(VENV)/bin/pip install --quiet numpy matplotlib
 	touch $@
 
-# schematics and symbols typed out from the device lists
-schematics: $(SOURCES) xschem/place.py
-	python3 xschem/place.py $(SOURCES)
-
-# xschem netlists of the listed cells, each with the cells below it
-netlist: schematics
+# xschem netlists of the drawn cells, each with the cells below it
+netlist:
 	mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && for cell in $(CELLS); do \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -55,7 +49,6 @@ test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 check: venv netlist extract test
-	@git diff --quiet -- xschem || { echo "xschem/: committed schematics differ from their device lists"; git --no-pager diff --stat -- xschem; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

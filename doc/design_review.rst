@@ -120,8 +120,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - C7
      - the leaf schematics are written by a script from device lists
      - medium
-     - next issue: the schematics become the sources, drawn as circuits
-     - next issue: xschem's netlist of each redrawn cell compared with today's; core LVS
+     - every leaf cell is drawn in xschem as its wired circuit with the size reasons beside the devices, and the schematics are the sources; place.py and the device lists are gone
+     - doc/schematics.md: each redrawn cell's netlist against the one it replaced (Netgen matches every cell uniquely with no property error, and the text is identical); lvs and drc in signoff/core.toml
    * - A1
      - ss_hot, outp at 1.05 V: the PMOS cascode keeps at most 7 mV of saturation margin
      - high

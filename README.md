@@ -62,11 +62,12 @@ init (the CMFB preset) while run is low, and valid is held low; the benches wait
 of periods instead. The core's cmfb and cmfb_in pins are joined in the assembly and kept apart in
 the cell so that the loop bench can open the common-mode loop.
 
-Each leaf cell is written as a device list in xschem/devices/, with the reason for each size in
-a short comment above the device. xschem/place.py types out the cell's xschem schematic and
-symbol from that list (labelled pins, no drawn wires), and the simulated netlists are xschem's
-own, made by `make netlist`. The phase drivers' four output-driver groups were typed out once by
-a short script that was not kept.
+Each leaf cell is drawn in xschem as its circuit, wired, with the reason for each size beside
+its device, and the schematic is the source: edit it in xschem, and `make netlist` writes the
+simulated netlists from it. Net labels join only the clocks, bias lines and supplies; every other
+node is a wire, named once on the wire where a bench or the layout refers to it. The drawings
+replaced device lists that a script typed out as unwired grids, and doc/schematics.md records how
+each redrawn cell was compared with the netlist it replaced.
 
 ## Layout
 
@@ -168,10 +169,10 @@ signoff/pending, which `make check` prints at the end.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, their device lists (devices/) and place.py |
+| xschem/ | the drawn leaf schematics and their symbols |
 | netlist/ | the hand-written assembly |
 | layout/ | core.tcl (the drawn core), the finger merge of its extraction, the picture script |
 | benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; crossings/ |
 | signoff/ | rawtrack.toml (benches, cells, the project's own rows), core.toml, schematic.toml, the locked limits, pending |
 | tests/ | unit tests of the measurement and netlist scripts; faults/, the planted faults |
-| doc/ | design_review.rst (review findings and their tests), failures.md, plots |
+| doc/ | design_review.rst (review findings and their tests), failures.md, schematics.md (the redrawn cells against the netlists they replaced), plots |
