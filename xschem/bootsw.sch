@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bootstrapped switch} -220 -900 0 0 0.6 0.6 {}
+T {Constant-VGS bootstrapped nfet switch, en high = on} -220 -900 0 0 0.6 0.6 {}
 T {0.5 pF, 15x the gate node} -230 -460 0 0 0.25 0.25 {layer=8}
 T {precharge, long L: hot leakage} 800 -570 0 0 0.25 0.25 {layer=8}
 T {2 um, gate up in 1 ns} 570 -460 0 0 0.25 0.25 {layer=8}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Folded-cascode OTA} -1000 -1000 0 0 0.6 0.6 {}
+T {Folded-cascode OTA, pfet pair in weak inversion} -1000 -1000 0 0 0.6 0.6 {}
 T {tail at source density, 16 fingers of 15 um} 80 -725 0 0 0.25 0.25 {layer=8}
 T {sink halves steered by cmfb} -680 -160 0 0 0.25 0.25 {layer=8}
 T {sources VOV 0.2 at L 6: 720 um2 keeps their offset term, 10 um fingers} 1080 -685 0 0 0.25 0.25 {layer=8}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bottom-plate sampler} -300 -760 0 0 0.6 0.6 {}
+T {Bottom-plate sampler: Cs, top-plate switches, output short} -300 -760 0 0 0.6 0.6 {}
 T {6 pF: four 1.5 pF units} -20 -350 0 0 0.25 0.25 {layer=8}
 T {estimated plate and wiring loads} -320 -90 0 0 0.25 0.25 {layer=8}
 T {1 um: small charge, low leakage} 900 -365 0 0 0.25 0.25 {layer=8}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Input common-mode reference} -200 -1040 0 0 0.6 0.6 {}
+T {Input common-mode reference: pair replica under a tail replica, buffered} -200 -1040 0 0 0.6 0.6 {}
 T {like 100 kOhm units, tail headroom 2/9 vdd} 0 -820 0 0 0.25 0.25 {layer=8}
 T {lvt loads keep pair in saturation} 750 -610 0 0 0.25 0.25 {layer=8}
 T {error pair holds cs at rref; cs and cs_in are joined by the parent,
