@@ -55,7 +55,7 @@ balances the OTA with its outputs at 0.8 V and the init preset lands where the l
 | sampler | xschem/sampler.sch | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
 | core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
 | bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss |
-| phases | xschem/phases.sch | phi1 phi2 run p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd vss |
+| phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss |
 
 Until the sequencer exists, rst_n drives the phase drivers' run input, the phase drivers make
 init (the CMFB preset) while run is low, and valid is held low; the benches wait a fixed number
