@@ -33,6 +33,7 @@ T {nmos cascode, vbcm on its drain} 3440 -390 0 0 0.25 0.25 {layer=8}
 T {sink halves, the steered one
 diode-connected through the cascode} 3440 -160 0 0 0.25 0.25 {layer=8}
 T {input common-mode reference, loop closed here} 3760 -520 0 0 0.25 0.25 {layer=8}
+T {first drawn by xschem/drawing/bias.py; this schematic is the source} -500 -1050 0 0 0.25 0.25 {layer=8}
 N -400 -800 4100 -800 {}
 N -400 0 4100 0 {}
 N 140 -300 160 -300 {}

@@ -19,6 +19,7 @@ T {cascode, keeps vin + vdd off M10} 540 -290 0 0 0.25 0.25 {layer=8}
 T {long L: hot leakage off gate} 840 -30 0 0 0.25 0.25 {layer=8}
 T {minimum, holds mid near vdd} 1180 -160 0 0 0.25 0.25 {layer=8}
 T {W 6: about 150 Ohm at tt} 540 120 0 0 0.25 0.25 {layer=8}
+T {first drawn by xschem/drawing/bootsw.py; this schematic is the source} -220 -850 0 0 0.25 0.25 {layer=8}
 N -200 -660 1200 -660 {}
 N 700 -660 700 -590 {}
 N 700 -560 700 -530 {}

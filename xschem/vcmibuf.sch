@@ -18,6 +18,7 @@ T {weak-inversion follower,
 T {tail replica, one tail finger} 1560 -630 0 0 0.25 0.25 {layer=8}
 T {pair replica diode, 15 nA/um} 1560 -450 0 0 0.25 0.25 {layer=8}
 T {five sink fingers, 37.5 uA} 1500 -130 0 0 0.25 0.25 {layer=8}
+T {first drawn by xschem/drawing/vcmibuf.py; this schematic is the source} -200 -990 0 0 0.25 0.25 {layer=8}
 N -120 -760 1660 -760 {}
 N -120 0 1660 0 {}
 N 40 -80 80 -80 {}
