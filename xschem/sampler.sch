@@ -10,6 +10,8 @@ T {estimated plate and wiring loads} -320 -90 0 0 0.25 0.25 {layer=8}
 T {1 um: small charge, low leakage} 900 -365 0 0 0.25 0.25 {layer=8}
 T {2 um, nf=1 keeps halves equal} 980 -45 0 0 0.25 0.25 {layer=8}
 T {lvt gate conducts at 1.62 V} 1300 -150 0 0 0.25 0.25 {layer=8}
+T {hold load: 2 pF differential in two crossed 1 pF units,
+lowers the hold-phase noise for settling margin} 1760 160 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/sampler.py; this schematic is the source} -300 -710 0 0 0.25 0.25 {layer=8}
 N 0 -200 180 -200 {}
 N 180 -200 360 -200 {}
@@ -58,12 +60,22 @@ N 1600 -100 1600 -30 {}
 N 1600 30 1600 100 {}
 N 1340 0 1360 0 {}
 N 1640 0 1660 0 {}
+N 1740 -100 1820 -100 {}
+N 1820 -100 1940 -100 {}
+N 1940 -100 2040 -100 {}
+N 1740 100 1820 100 {}
+N 1820 100 1940 100 {}
+N 1940 100 2040 100 {}
+N 1820 -100 1820 -30 {}
+N 1820 30 1820 100 {}
+N 1940 -100 1940 -30 {}
+N 1940 30 1940 100 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=bp_p}
 C {iopin.sym} -300 200 0 1 {name=p2 lab=bp_n}
 C {iopin.sym} 1000 -260 0 0 {name=p3 lab=xp}
 C {iopin.sym} 1000 260 0 0 {name=p4 lab=xn}
-C {iopin.sym} 1740 -100 0 0 {name=p5 lab=outp}
-C {iopin.sym} 1740 100 0 0 {name=p6 lab=outn}
+C {iopin.sym} 2040 -100 0 0 {name=p5 lab=outp}
+C {iopin.sym} 2040 100 0 0 {name=p6 lab=outn}
 C {ipin.sym} -260 -680 0 0 {name=p7 lab=vcmi}
 C {ipin.sym} -260 -660 0 0 {name=p8 lab=p1e}
 C {ipin.sym} -260 -640 0 0 {name=p9 lab=p1e_b}
@@ -79,6 +91,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 230 2 1 {name=C5 model=cap_mim_m3_1 W=27.24 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 180 230 2 1 {name=C6 model=cap_mim_m3_1 W=27.24 L=27.24 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 230 2 1 {name=C7 model=cap_mim_m3_1 W=27.24 L=27.24 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 230 2 1 {name=C8 model=cap_mim_m3_1 W=27.24 L=27.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 0 0 0 {name=C9 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 0 2 1 {name=C10 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 800 -320 0 0 {name=M1
 L=0.15
 W=1

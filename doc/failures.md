@@ -125,6 +125,15 @@ that showed them.
     minutes (29 s with "c"). Kept: the whole-circuit rows take "c", and the core's own rc
     configuration carries the strap resistance (tool: row core_rc in signoff/pending).
 
+32. **The stretch noise row missed 120 uV** at tt (130.1 uV), ss_hot (146.6 uV) and ff_hot
+    (153.9 uV); the hold-phase OTA noise (106 to 148 uV) dominated, while settling used under 100 ns
+    of the 350 ns. Fix (C5, first attempt): a 2 pF differential hold load across the outputs in the
+    sampler, two crossed 1 pF MIM units outside the drawn core, which the output short clears in
+    sampling. `signoff sim signoff/rawtrack.toml noise` then printed 89.4 uV at tt, 73.8 at ss_cold,
+    97.1 at ss_hot and 108.5 at ff_hot; settling went to 151.8 ns (ff_hot, vcm 0.8 V) and the
+    differential phase margin at ss_hot, vcm 1.0 V, from 64.5 to 75.8 deg. One unit of 0.5 pF a side
+    gave 124.5 uV at ff_hot and was not kept.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
