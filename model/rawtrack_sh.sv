@@ -81,7 +81,7 @@ module rawtrack_sh #(
   // Both phases high or either unknown has no defined output. The outputs are then NaN, so
   // that any check of a held value fails.
   function automatic logic defined();
-    return !$isunknown({phi1, phi2}) && !(phi1 && phi2);
+    return !$isunknown(phi1) && !$isunknown(phi2) && !(phi1 && phi2);
   endfunction
 
   // every state from the last update to time t, in the phase that held over that interval

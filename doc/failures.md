@@ -134,6 +134,15 @@ that showed them.
     differential phase margin at ss_hot, vcm 1.0 V, from 64.5 to 75.8 deg. One unit of 0.5 pF a side
     gave 124.5 uV at ff_hot and was not kept.
 
+33. **The sequencer's XSPICE devices slowed every whole-circuit transient**: with any XSPICE
+    device in the deck ngspice cuts trtol from 7 to 1, and the sfdr bench took 60 % more time
+    points (430 against 282 a period) and moved its figures. Fix: `set xtrtol=7` in the spice init
+    of signoff/rawtrack.toml and in the model bench's decks, which keeps the analog accuracy of
+    before; the tt figures of zero, step, sfdr, idd and model then equal those without the logic.
+34. **Icarus 13 reads `$isunknown` of a concatenation as 1** even when every bit is known. The
+    logic testbenches test the reduction XOR of a vector for unknown bits instead, and the model
+    tests phi1 and phi2 one at a time; `make model` prints the same 107.4 dB.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
