@@ -62,6 +62,10 @@ demo: venv extract
 model: venv
 	python3 benches/model_spectrum.py build/model build/model_spectrum.png
 
+# the datasheet's plots, from the run folders that `make check` leaves
+plots: venv
+	python3 benches/datasheet_plots.py build/signoff/rawtrack doc
+
 # the sequencer's testbench around the model and its reset test, in Icarus
 logic: venv
 	signoff sim signoff/rawtrack.toml logic
