@@ -59,9 +59,16 @@ def held_instants(count, start=None):
 def simulate(folder, name, body, saves, stop, max_step, waves):
     """Writes and runs one transistor deck; returns the columns that it wrote."""
     # The assembly names the compiled sequencer under $ROOT, which signoff fills in for its own
-    # decks only, so this deck includes a copy with the path written out.
+    # decks only. ngspice lowers the case of every string in a netlist, d_cosim's file name too,
+    # so the deck reaches the sequencer through a lower-case link in the run folder.
+    link = Path(folder) / "seq.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build" / "netlist" / "seq.vvp")
     assembly = Path(folder) / f"{name}_rawtrack.spice"
-    assembly.write_text((ROOT / "netlist" / "rawtrack.spice").read_text().replace("$ROOT", str(ROOT)))
+    text = (ROOT / "netlist" / "rawtrack.spice").read_text()
+    if "$ROOT/build/netlist/seq.vvp" not in text:
+        raise BenchError("netlist/rawtrack.spice no longer names $ROOT/build/netlist/seq.vvp")
+    assembly.write_text(text.replace("$ROOT/build/netlist/seq.vvp", "seq.vvp"))
     lines = [f"* model bench: {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -81,7 +88,8 @@ def simulate(folder, name, body, saves, stop, max_step, waves):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*Error|failed!|timestep too small", text, re.M | re.I):
+    if result.returncode != 0 or re.search(r"^\s*Error|failed!|timestep too small|unable to open",
+                                           text, re.M | re.I):
         raise BenchError(f"ngspice failed in {name}.sp; see {name}.log")
     return read_wave(Path(folder) / f"{name}.txt", ["time"] + waves, stop)
 

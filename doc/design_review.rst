@@ -50,8 +50,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - R7
      - the model comparison is circular
      - high
-     - the model's parameters come from its own short transistor decks, never from a static sweep
-     - pending: the model command bench (next issue)
+     - the model's parameters come from its own short transistor decks at the corner (a slow sine's harmonics with their phase, a zero-input run, two stretched holds after full-scale steps), never from a static sweep; the 64-sample ramp only compares
+     - model command bench: rows model_ramp (at most 0.5 mV, every corner) and model_ramp_perturbed (the same comparison with the gain error raised by 0.2 % must exceed 0.5 mV); tests/test_model.py on cases of known parameters; fault_circuit_model (top-plate switch drawn 10 um wide moves the model's offset and fails held_error)
    * - R8
      - power-up cannot settle as measured
      - medium
@@ -60,8 +60,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - R9
      - reset release asynchronous to the sequencer's clock
      - high
-     - two-flop synchroniser on the falling edge of phi2
-     - pending: the logic bench and reset test (next issue)
+     - two-flop synchroniser on the falling edge of phi2 (asynchronous assert, synchronous release), illegal states decode to reset, rst_n into it the only false path; the phase drivers gate run with rst_n and init
+     - logic bench: reset test releasing rst_n at -2, 0 and +2 ns around a phi2 edge and with the clock stopped, failing on any unknown output, and the self-checking testbench around the model (row logic_bench); flow rows flow_violations, flow_slack_slow, flow_slack_fast; fault_logic (preset count one period long)
    * - R10
      - a whole sign-off may take more than 30 minutes
      - medium
@@ -110,8 +110,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - C5
      - the stretch noise row misses 120 uV (126 uV at tt, 149 uV at ff_hot)
      - low
-     - next issue: trade the settling margin for capacitance or lower the gm ratios
-     - row noise (stretch) at every corner; listed in signoff/pending
+     - a 2 pF differential hold load across the outputs in the sampler (two crossed 1 pF MIM units, outside the drawn core), paid for with settling margin
+     - row noise (stretch) at every corner, met at each (doc/failures.md, item 32); rows settling and pm_hold
    * - C6
      - the held gain error is near its limit before the layout adds coupling (-0.43 mV at ff_hot)
      - high

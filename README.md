@@ -18,19 +18,24 @@ and the random offset is sized term by term from the four-term offset expression
 ## Block diagram
 
 ```
-   phi1 phi2 rst_n                iref (10 uA into the pin)         vcmref (the ADC's 0.8 V)
-     |    |    |                    |                                 |
-  +--v----v----v--+          +------v------+                          |
-  |    phases     |          |    bias     |--> vbp vbpc vbn vbnc     |
-  +---------------+          | vbcm replica|--> vbcm                  |
-   p1e p1d p1 p2 init        | vcmibuf     |--> vcmi                  |
-                             +-------------+                          |
+   phi1 phi2        rst_n          iref (10 uA into the pin)         vcmref (the ADC's 0.8 V)
+     |    |           |              |                                 |
+     |    |        +--v--+           |                                 |
+     |    +------->| seq |--> valid  |                                 |
+     |    |        +-----+           |                                 |
+     |    |   run, init |  rst_n     |                                 |
+  +--v----v-------------v---v--+  +--v----------+                      |
+  |          phases            |  |    bias     |--> vbp vbpc vbn vbnc |
+  +----------------------------+  | vbcm replica|--> vbcm              |
+   p1e p1d p1 p2 preset           | vcmibuf     |--> vcmi              |
+                                  +-------------+                      |
   positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
-                                                                      v
+                                                                       v
   vip -- 1 kOhm --[bootsw p1d]-- bp_p --|| Cs 6 pF ||-- xp --> inn  core (ota+cmfb)  outp --+-- ADC 2 pF
                                   |                       |       vcmo = vcmref            |
                                   +-----------------------|--[bootsw p2, flip]-------------+
-                                                          +--[p1e]-- vcmi        outp --[p1]-- outn
+                                                          +--[p1e]-- vcmi      outp --[p1]-- outn
+                                                                               outp --|| 2 pF ||-- outn (hold load)
 ```
 
 In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
@@ -56,11 +61,26 @@ balances the OTA with its outputs at 0.8 V and the init preset lands where the l
 | core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
 | bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss |
 | phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss |
+| seq | rtl/seq.sv (synthesised by flow/) | clk (phi2) rst_n pd run init valid |
+| model | model/rawtrack_sh.sv | real vip vin, phi1 phi2, real outp outn |
 
-Until the sequencer exists, rst_n drives the phase drivers' run input, the phase drivers make
-init (the CMFB preset) while run is low, and valid is held low; the benches wait a fixed number
-of periods instead. The core's cmfb and cmfb_in pins are joined in the assembly and kept apart in
-the cell so that the loop bench can open the common-mode loop.
+The start-up sequence comes from seq (rtl/seq.sv), whose flops all run on the falling edge of
+phi2, so run, init and valid only change in the 25 ns gap before phi1 rises. rst_n is asserted
+asynchronously and released through a two-flop synchroniser, and any illegal state goes back to
+reset. After the release, init holds the CMFB preset (outputs shorted, Cc charged to vcmref -
+vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is twice
+the worst power-up figure measured with the sequencer in (13.96 us from the supply at ss_cold,
+vcm 1.0 V), so valid is safe even when rst_n is released as soon as the supply is up. pd is
+reserved for the power-down mode and tied low. In the whole-circuit benches seq runs in Icarus
+inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
+rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low. The
+first sample is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
+joined in the assembly and kept apart in the cell so that the loop bench can open the
+common-mode loop.
+
+The hold load is a 2 pF differential capacitor across the outputs in the sampler (two crossed
+1 pF MIM units, outside the drawn core). The output short clears it in sampling, and in hold it
+lowers the OTA's noise bandwidth, which the settling margin pays for.
 
 Each leaf cell is drawn in xschem as its circuit, wired, with the reason for each size beside
 its device, and the schematic is the source: edit it in xschem, and `make netlist` writes the
@@ -89,6 +109,38 @@ instance each (layout/merge_fingers.py, m and the kit's mult set to the finger c
 keeps every capacitance and the kit's mismatch scaling and makes the transients about four times
 faster. The core's own configuration, signoff/core.toml, extracts it with wiring resistance for
 its offset row.
+
+## Model
+
+model/rawtrack_sh.sv is a real-number model of the hold path for records too long for the
+transistors. While phi1 is high the sampled value follows vip - vin through a first-order lag and
+the outputs are shorted at 0.8 V; when phi1 falls the sample freezes and the outputs take a
+pedestal. In hold the flip shares charge onto the outputs at once, and the OTA then slews and
+settles with one time constant towards the held transfer
+
+    vod = (1 + gain_error) x + a2 x^2 + a3 x^3 + offset + droop (t - t_hold)
+
+where x is the sampled differential input. The `model` command bench (benches/model.py) takes
+every parameter from short transistor runs at the corner under test, never from a static sweep:
+gain error, a2 and a3 from the harmonics (with their phase) of a slow 16-sample sine, offset and
+pedestal from a zero-input run, slew, charge sharing, tau and droop from two stretched holds after
+full-scale steps. It then runs a slow full-scale ramp of 64 held samples on both and prints the
+largest difference (ramp_err_mv, at most 0.5 mV at each corner), the same comparison with the
+gain error raised by 0.2 % (ramp_err_perturbed_mv, which must exceed 0.5 mV, so the comparison is
+shown to fail on a wrong model), and the SFDR of 4096 coherent model samples at bin 1857.
+
+## Sequencer logic and flow
+
+`make logic` runs the logic bench in Icarus: a self-checking testbench around the model, with a
+copy of the phase drivers' run latch gating its phases, checks the init and valid counts, that
+run and init change only in the gap after phi2 falls and are never high together, and that held
+samples match the input within 1 mV once valid is high. A reset test releases rst_n with the
+clock stopped, at -2, 0 and +2 ns around a phi2 falling edge and from an illegal state, and fails
+on any unknown output. `make flow` routes seq through the kit's stock ORFS flow on sky130hd
+(flow/run.sh, about a minute) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty, a 5 % derate and rst_n into the synchroniser as the only false path; run, init and valid
+are timed against phi1 rising 25 ns after phi2 falls. It prints the routing, DRC and antenna
+violations and the worst setup or hold slack at each corner.
 
 ## Results
 
@@ -153,12 +205,17 @@ specification's ranges; every row was met there (doc/failures.md, Crossings).
 make demo       # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
 make check      # the test command: netlists, layout and extraction from source, unit tests, `signoff run` on each configuration in signoff/
 make layout     # the drawn core, build/layout/core.gds
+make model      # the model alone at its typical parameters: build/model_spectrum.png, 4096 held samples
+make logic      # the sequencer's testbench around the model and its reset test, in Icarus
+make flow       # the sequencer through the stock ORFS flow, build/flow
+make plots      # the datasheet's plots, from the run folders that `make check` leaves
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 ```
 
 Both set themselves up on a fresh machine (a Python venv with numpy and matplotlib in build/),
 and .ci/run installs its apt packages and calls `make check`. They need the tools of this
-machine on PATH: ngspice, xschem, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and
+machine on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD
+with the ORFS flow under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off tool. signoff judges every row of signoff/rawtrack.toml (which
 includes the locked limits in signoff/rawtrack.limits.toml), signoff/core.toml and
 signoff/schematic.toml at the corners tt, ss_cold, ss_hot and ff_hot, and its last line is its
@@ -169,10 +226,13 @@ signoff/pending, which `make check` prints at the end.
 
 | folder | contents |
 |---|---|
-| xschem/ | the drawn leaf schematics and their symbols |
+| xschem/ | the drawn leaf schematics and their symbols; drawing/, the scripts that typed out their first drawings |
 | netlist/ | the hand-written assembly |
+| rtl/ | seq.sv, the sequencer |
+| model/ | rawtrack_sh.sv, the real-number model, and its Icarus testbench |
+| flow/ | the ORFS configuration, constraints and script that route seq |
 | layout/ | core.tcl (the drawn core), the finger merge of its extraction, the picture script |
-| benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; crossings/ |
+| benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; logic/ (the sequencer's testbenches); crossings/ |
 | signoff/ | rawtrack.toml (benches, cells, the project's own rows), core.toml, schematic.toml, the locked limits, pending |
-| tests/ | unit tests of the measurement and netlist scripts; faults/, the planted faults |
-| doc/ | design_review.rst (review findings and their tests), failures.md, schematics.md (the redrawn cells against the netlists they replaced), plots |
+| tests/ | unit tests of the measurement, model-fitting, logic-runner and flow-report scripts; cases/, their inputs; faults/, the planted faults |
+| doc/ | datasheet.md, design_review.rst (review findings and their tests), failures.md, schematics.md (the redrawn cells against the netlists they replaced), plots |

@@ -143,6 +143,14 @@ that showed them.
     logic testbenches test the reduction XOR of a vector for unknown bits instead, and the model
     tests phi1 and phi2 one at a time; `make model` prints the same 107.4 dB.
 
+35. **The model bench failed in a clean clone under /tmp/ci7.V0lU** (tt: "the held sine is 79
+    deg behind its input"; ss_cold: ngspice hung at start-up): ngspice lowers the case of every
+    string in a netlist, d_cosim's file name too, so the written-out path to the compiled
+    sequencer did not exist, the sequencer never ran, and in one run the Icarus shim's start-up
+    handshake then waited for ever. Fix: the model bench links the compiled sequencer into its
+    run folder as seq.vvp and names only that, and fails on ngspice's "unable to open". The model
+    bench at ss_cold from a copy under /tmp/Case7 then printed ramp_err_mv 0.0101.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
