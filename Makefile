@@ -66,6 +66,10 @@ model: venv
 plots: venv
 	python3 benches/datasheet_plots.py build/signoff/rawtrack doc
 
+# the offset row's zero-input bench over 300 fixed-seed mismatch samples at tt, outside CI
+montecarlo: venv extract
+	signoff sim signoff/rawtrack.toml offset --corner tt --samples 300 -j 8 --out build/signoff/montecarlo
+
 # the sequencer's testbench around the model and its reset test, in Icarus
 logic: venv
 	signoff sim signoff/rawtrack.toml logic
