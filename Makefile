@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := bootsw sampler core bias phases
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist layout extract picture test check demo model crossings logic flow clean
+.PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow crossings clean
 
 all: netlist
 

@@ -144,41 +144,45 @@ violations and the worst setup or hold slack at each corner.
 
 ## Results
 
-Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 1447fa6, in a clean
-clone with an empty HOME on this 8-core machine, which took 6 min 13 s of wall time (32 min of
-CPU) against the 30 minutes aimed at. The same run on commits 10d409e and acfbac2, after changes
-to the benches' Python only, printed identical figures in 6 min 6 s and 6 min 30 s. The specification's rows (signoff/rawtrack.toml) simulate
-the drawn core from its C-only extraction, merged as described above, and every other block from
-its schematic. "Schematic" marks the design rows of signoff/schematic.toml, and "rc" the core's
-own configuration, whose extraction includes wiring resistance.
+Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 7c92edd, in a clean
+clone with an empty HOME on this 8-core machine, which took 9 min 4 s of wall time (47 min of
+CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
+the whole circuit with the drawn core from its C-only extraction, merged as described above,
+every other block from its schematic and the sequencer in Icarus. "Schematic" marks the design
+rows of signoff/schematic.toml, "rc" the core's own configuration, whose extraction includes
+wiring resistance, and "model" the real-number model. doc/datasheet.md gives every figure with
+its corners, the model's parameters, the noise by phase and the offset budget.
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.580 mV | tt only | extracted core | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.8 uV | -22.6 uV, ff_hot, vcm 1.0 V | extracted core | met |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 66.5 ns | 89.1 ns, ss_hot | extracted core | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.5 dB | 93.2 dB, ss_hot | extracted core | met |
-| phase margin, differential hold loop | >= 60 deg | 66.8 deg | 64.5 deg, ss_hot | extracted core | met |
-| phase margin, common-mode loop | >= 60 deg | 88.5 deg | 87.3 deg, ss_cold | extracted core | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0004 mV, ff_hot | extracted core | met |
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.419 mV | tt only | extracted core | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.5 uV | -20.0 uV, ff_hot, vcm 1.0 V | extracted core | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 144.5 ns | 151.3 ns, ss_hot | extracted core | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 92.0 dB, ff_hot | extracted core | met |
+| phase margin, differential hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core | met |
+| phase margin, common-mode loop | >= 60 deg | 88.4 deg | 87.3 deg, ss_cold | extracted core | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0007 mV, ff_hot | extracted core | met |
 | supply current, tt, 1 MS/s | <= 400 uA | 209.4 uA | tt only | extracted core | met |
-| power-up: output common mode within 2 mV | <= 50 us | 5.96 us | 6.96 us, ss_cold | extracted core | met |
-| model against transistors, slow ramp | <= 0.5 mV | | | | not built (pending) |
-| logic bench, flow violations and slack | 0, >= 0 ns | | | | not built (pending) |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | | | | not built (pending) |
-| stretch: sampled noise, estimate from .noise | < 120 uV | 130.1 uV | 153.9 uV, ff_hot | extracted core | missed at tt, ss_hot and ff_hot (gates nothing; listed) |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 11.96 us, tt, ss_cold, ff_hot | extracted core | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0052 mV | 0.0181 mV, ss_hot | model, extracted core | met |
+| logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
+| flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
+| worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.493 ns slow, 0.237 ns fast (hold) | ORFS | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 112.7 dB | 97.3 dB, ss_hot | model | met |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 89.4 uV | 108.5 uV, ff_hot | extracted core | met |
 
 The project's own rows, at every corner:
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.159 mV | -0.181 mV, ff_hot, vcm 0.9 V | extracted core | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 96.9 ns; 93.6 dB; 64.4 and 86.4 deg; 7.96 us | extracted core | met |
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | 0.165 mV | 0.237 mV, ss_cold, vcm 0.8 V | extracted core | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 167.3 ns; 91.7 dB; 75.8 and 86.4 deg; 13.96 us | extracted core | met |
 | output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core | met |
-| output common mode three periods after reset, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | | 0.815 V, ss_cold, vcm 1.0 V | extracted core | met |
-| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.802 to 0.808 V | tt only | extracted core | met |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | | 68.7 deg, ss_cold | extracted core | met |
-| core systematic input offset at zero input | within 100 uV | -31.2 uV | -36.5 uV, ss_cold | rc | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.811 V | tt only | extracted core | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.2 deg | 68.7 deg, ss_cold | extracted core | met |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model, extracted core | met |
+| core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
 | OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
 | OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
 | OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
@@ -186,15 +190,18 @@ The project's own rows, at every corner:
 | output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
 | init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
 
-The drawn core passes DRC (KLayout and Magic) and LVS, and its area is 76,816 um2 (the
-core.area_um2 figure of the same run). Both planted faults were caught in that run: a copied
-guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
-(signoff/core.toml), and a vbcm replica sink drawn as a whole sink half moves the output common
-mode out of the output_cm_hold row (signoff/rawtrack.toml). The offset budget, term by term from
-the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV
-for the sources and an estimated 0.109 mV for the current-factor terms (the kit models none, so
-1 %·um is assumed), 0.590 mV in all. doc/demo.png shows the sfdr bench's run at tt from
-`make demo`: the held samples follow the input.
+All three configurations signed off in that run (SIGNOFF PASS). The drawn core passes DRC
+(KLayout and Magic) and LVS, and its area is 76,816 um2. The four planted faults were caught:
+a copied guard-ring line that ties the right PMOS cascode's well to the left cascode's source
+fails LVS (signoff/core.toml); a vbcm replica sink drawn as a whole sink half moves the output
+common mode out of output_cm_hold; a top-plate switch drawn 10 um wide instead of 1 um moves the
+held output at zero input (the model's offset) out of held_error; and a preset count one period
+long fails the logic bench (all three in signoff/rawtrack.toml). The offset budget, term by term from the op bench at tt on the schematic, is 0.415 mV for the
+pair, 0.326 mV for the sinks, 0.239 mV for the sources and an estimated 0.109 mV for the
+current-factor terms (the kit models none, so 1 %·um is assumed), 0.590 mV in all; the 30
+fixed-seed samples give 0.419 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
+the sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held
+samples follow the input.
 
 Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
 specification's ranges; every row was met there (doc/failures.md, Crossings).
