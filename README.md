@@ -216,6 +216,7 @@ make model      # the model alone at its typical parameters: build/model_spectru
 make logic      # the sequencer's testbench around the model and its reset test, in Icarus
 make flow       # the sequencer through the stock ORFS flow, build/flow
 make plots      # the datasheet's plots, from the run folders that `make check` leaves
+make montecarlo # the offset bench over 300 fixed-seed mismatch samples at tt, outside CI
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 ```
 
