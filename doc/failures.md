@@ -151,6 +151,20 @@ that showed them.
     run folder as seq.vvp and names only that, and fails on ngspice's "unable to open". The model
     bench at ss_cold from a copy under /tmp/Case7 then printed ramp_err_mv 0.0101.
 
+36. **`make montecarlo` (300 samples at tt, commit 7c92edd) gave an offset sigma of 0.849 mV**,
+    over the 0.8 mV limit, because of one sample: seed 41 held -31.0 mV in its first hold after run
+    started and 0.13 mV in the next two (holds 2 and 3 over the 300 samples: sigma 0.611 mV). Its
+    DC operating point had left the input switches' boost capacitors at 0.64 V, and the phase
+    drivers held p1d high through reset and init, so those capacitors were first recharged only
+    after the first sample: the input switches took it with 0.1 to 0.4 V of gate drive and the
+    bottom plates were 31 mV apart. From a real supply ramp the capacitors start empty, so the
+    first sample after every power-up had the same fault (the power-up bench's first hold at
+    ss_cold dipped the output common mode to 0.64 V). Fix: p1d's request is its own gate, phi1
+    and not p2 whether or not run, so the input switches open in every period of reset and init
+    and refresh their boost capacitors, while p1 and p1e stay high and p2 low as before. The
+    offset bench over samples 1 to 41 then held seed 41 at 0.13 mV in every hold (sigma 0.603 mV
+    for holds 1, 2 and 3 alike), and power-up at ss_cold, vcm 1.0 V, went from 13.96 to 11.96 us.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once

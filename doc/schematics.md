@@ -12,8 +12,9 @@ from the cell's netlist at 1a9fb41 (the folder named by $REFERENCE), so that the
 out line for line as the old one. Each schematic says so under its title. The scripts are kept as
 the record of that first drawing and reproduce today's files from the 1a9fb41 netlists
 (`REFERENCE=/tmp/old/build/netlist python3 xschem/drawing/ota.py`, with the export made as
-below), but make never runs them: the .sch files are the sources, edited in xschem, and a later
-edit (the sampler's hold load) is not carried back into the scripts.
+below), but make never runs them: the .sch files are the sources, edited in xschem, and later
+edits (the sampler's hold load, the phase drivers' p1d request gate) are not carried back into
+the scripts, which therefore no longer reproduce those two cells.
 
 Open a cell from the xschem folder with the kit's settings, for example
 `cd xschem && xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ota.sch`. Each cell is
