@@ -61,9 +61,14 @@ def simulate(folder, name, body, saves, stop, max_step, waves):
     # The assembly names the compiled sequencer under $ROOT, which signoff fills in for its own
     # decks only. ngspice lowers the case of every string in a netlist, d_cosim's file name too,
     # so the deck reaches the sequencer through a lower-case link in the run folder.
+    # Two decks run at once, so either may make the link.
     link = Path(folder) / "seq.vvp"
-    if not link.exists():
-        link.symlink_to(ROOT / "build" / "netlist" / "seq.vvp")
+    compiled = ROOT / "build" / "netlist" / "seq.vvp"
+    try:
+        link.symlink_to(compiled)
+    except FileExistsError:
+        if link.resolve() != compiled.resolve():
+            raise BenchError(f"{link} does not lead to {compiled}")
     assembly = Path(folder) / f"{name}_rawtrack.spice"
     text = (ROOT / "netlist" / "rawtrack.spice").read_text()
     if "$ROOT/build/netlist/seq.vvp" not in text:

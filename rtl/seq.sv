@@ -9,9 +9,9 @@
 
 module seq #(
     parameter int INIT_PERIODS = 4,
-    // The power-up row's worst figure with the sequencer in is 13.96 us from the supply
-    // (ss_cold, vcm 1.0 V). We wait twice that from run, which still covers an rst_n released
-    // as soon as the supply is up.
+    // The power-up row's worst figure with the sequencer in is 12.96 us from the supply
+    // (ff_hot, vcm 0.8 V). We wait more than twice that from run, which still covers an rst_n
+    // released as soon as the supply is up.
     parameter int SETTLE_PERIODS = 28
 ) (
     input  logic clk,

@@ -68,9 +68,9 @@ The start-up sequence comes from seq (rtl/seq.sv), whose flops all run on the fa
 phi2, so run, init and valid only change in the 25 ns gap before phi1 rises. rst_n is asserted
 asynchronously and released through a two-flop synchroniser, and any illegal state goes back to
 reset. After the release, init holds the CMFB preset (outputs shorted, Cc charged to vcmref -
-vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is twice
-the worst power-up figure measured with the sequencer in (13.96 us from the supply at ss_cold,
-vcm 1.0 V), so valid is safe even when rst_n is released as soon as the supply is up. pd is
+vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is more
+than twice the worst power-up figure measured with the sequencer in (12.96 us from the supply at
+ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up. pd is
 reserved for the power-down mode and tied low. In the whole-circuit benches seq runs in Icarus
 inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
 rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low. The

@@ -165,6 +165,11 @@ that showed them.
     offset bench over samples 1 to 41 then held seed 41 at 0.13 mV in every hold (sigma 0.603 mV
     for holds 1, 2 and 3 alike), and power-up at ss_cold, vcm 1.0 V, went from 13.96 to 11.96 us.
 
+37. **The model bench failed at ss_cold in the CI run on a5d0d87** with "File exists": its two
+    decks that run at once each made the run folder's link to the compiled sequencer when they
+    found none. Fix: each tries to make it and accepts one that is already there if it leads to
+    the same file.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
