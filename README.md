@@ -73,8 +73,10 @@ than twice the worst power-up figure measured with the sequencer in (12.96 us fr
 ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up. pd is
 reserved for the power-down mode and tied low. In the whole-circuit benches seq runs in Icarus
 inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
-rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low. The
-first sample is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
+rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low.
+Through reset and init they keep the outputs shorted and p2 low but still open the input
+switches once a period, so the switches' boost capacitors are charged before the first sample,
+which is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
 joined in the assembly and kept apart in the cell so that the loop bench can open the
 common-mode loop.
 
@@ -144,8 +146,8 @@ violations and the worst setup or hold slack at each corner.
 
 ## Results
 
-Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 7c92edd, in a clean
-clone with an empty HOME on this 8-core machine, which took 9 min 4 s of wall time (47 min of
+Every figure below was printed by the `.ci/run` of 2026-12-25 on commit f216392, in a clean
+clone with an empty HOME on this 8-core machine, which took 9 min 40 s of wall time (52 min of
 CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
 the whole circuit with the drawn core from its C-only extraction, merged as described above,
 every other block from its schematic and the sequencer in Icarus. "Schematic" marks the design
@@ -155,31 +157,31 @@ its corners, the model's parameters, the noise by phase and the offset budget.
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.419 mV | tt only | extracted core | met |
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.608 mV | tt only | extracted core | met |
 | mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.5 uV | -20.0 uV, ff_hot, vcm 1.0 V | extracted core | met |
 | settling of a 1.0 V step to 0.5 mV | <= 350 ns | 144.5 ns | 151.3 ns, ss_hot | extracted core | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 92.0 dB, ff_hot | extracted core | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 107.3 dB | 92.3 dB, ss_cold | extracted core | met |
 | phase margin, differential hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core | met |
-| phase margin, common-mode loop | >= 60 deg | 88.4 deg | 87.3 deg, ss_cold | extracted core | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0007 mV, ff_hot | extracted core | met |
+| phase margin, common-mode loop | >= 60 deg | 88.5 deg | 87.3 deg, ss_cold | extracted core | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0002 mV, ff_hot | extracted core | met |
 | supply current, tt, 1 MS/s | <= 400 uA | 209.4 uA | tt only | extracted core | met |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 11.96 us, tt, ss_cold, ff_hot | extracted core | met |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0052 mV | 0.0181 mV, ss_hot | model, extracted core | met |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 11.96 us at every corner | extracted core | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0065 mV | 0.0183 mV, ff_hot | model, extracted core | met |
 | logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
 | worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.493 ns slow, 0.237 ns fast (hold) | ORFS | met |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | 112.7 dB | 97.3 dB, ss_hot | model | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 110.5 dB | 97.7 dB, ff_hot | model | met |
 | stretch: sampled noise, estimate from .noise | < 120 uV | 89.4 uV | 108.5 uV, ff_hot | extracted core | met |
 
 The project's own rows, at every corner:
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | 0.165 mV | 0.237 mV, ss_cold, vcm 0.8 V | extracted core | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 167.3 ns; 91.7 dB; 75.8 and 86.4 deg; 13.96 us | extracted core | met |
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | 0.165 mV | 0.239 mV, ss_cold, vcm 0.8 V | extracted core | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 167.5 ns; 84.5 dB; 75.8 and 86.4 deg; 12.96 us | extracted core | met |
 | output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core | met |
-| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core | met |
-| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.811 V | tt only | extracted core | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.801 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.802 to 0.809 V | tt only | extracted core | met |
 | vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.2 deg | 68.7 deg, ss_cold | extracted core | met |
 | model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model, extracted core | met |
 | core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
@@ -199,7 +201,7 @@ held output at zero input (the model's offset) out of held_error; and a preset c
 long fails the logic bench (all three in signoff/rawtrack.toml). The offset budget, term by term from the op bench at tt on the schematic, is 0.415 mV for the
 pair, 0.326 mV for the sinks, 0.239 mV for the sources and an estimated 0.109 mV for the
 current-factor terms (the kit models none, so 1 %·um is assumed), 0.590 mV in all; the 30
-fixed-seed samples give 0.419 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
+fixed-seed samples give 0.608 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
 the sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held
 samples follow the input.
 

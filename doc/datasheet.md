@@ -8,8 +8,9 @@ flip-around bottom-plate sampler on 6 pF MIM capacitors, and a switched-capacito
 output common mode from the ADC's own reference. A sequencer brings it up from reset and raises
 valid once the output common mode has settled.
 
-Every figure on this page was printed by `.ci/run` on commit 7c92edd (2026-12-25, 9 min 4 s of wall time on this 8-core machine), in a clean clone with an
-empty HOME, unless its line names another run. The source column says what was simulated:
+Every figure on this page was printed by `.ci/run` on commit f216392 (2026-12-25, 9 min 40 s of
+wall time on this 8-core machine), in a clean clone with an empty HOME, unless its line names
+another run. The source column says what was simulated:
 
 | source | meaning |
 |---|---|
@@ -50,21 +51,21 @@ empty HOME, unless its line names another run. The source column says what was s
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.419 mV | tt only | extracted core |
+| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.608 mV | tt only | extracted core |
 | mean held error at zero input, vcm 0.8, 0.9, 1.0 V | within 200 uV | -18.5 to 0.6 uV | -20.0 uV, ff_hot, vcm 1.0 V | extracted core |
 | settling of a 1.0 V step to 0.5 mV from the start of hold | <= 350 ns | 144.5 ns | 151.3 ns, ss_hot | extracted core |
-| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 104.1 dB | 92.0 dB, ff_hot | extracted core |
+| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 107.3 dB | 92.3 dB, ss_cold | extracted core |
 | phase margin of the hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core |
-| phase margin of the common-mode loop | >= 60 deg | 88.4 deg | 87.3 deg, ss_cold | extracted core |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0007 mV, ff_hot | extracted core |
+| phase margin of the common-mode loop | >= 60 deg | 88.5 deg | 87.3 deg, ss_cold | extracted core |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0002 mV, ff_hot | extracted core |
 | supply current, tt, 1 MS/s | <= 400 uA | 209.4 uA | tt only | extracted core |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 13.96 us, ss_cold, vcm 1.0 V | extracted core |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0052 mV | 0.0181 mV, ss_hot | model and extracted core |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 11.96 us at every corner | extracted core |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0065 mV | 0.0183 mV, ff_hot | model and extracted core |
 | logic bench failures | 0 | 0 | | Icarus |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS |
 | worst setup or hold slack, slow corner, 5 % derate | >= 0 ns | 1.493 ns (hold) | | ORFS |
 | worst setup or hold slack, fast corner, 5 % derate | >= 0 ns | 0.237 ns (hold) | | ORFS |
-| stretch: SFDR of 4096 coherent samples | >= 72 dB | 112.7 dB | 97.3 dB, ss_hot | model |
+| stretch: SFDR of 4096 coherent samples | >= 72 dB | 110.5 dB | 97.7 dB, ff_hot | model |
 | stretch: sampled noise, estimate from .noise | < 120 uVrms | 89.4 uVrms | 108.5 uVrms, ff_hot | extracted core |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
@@ -82,24 +83,24 @@ frequencies, added in power to the held output's noise in hold.
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.164 to 0.165 mV | 0.237 mV, ss_cold, vcm 0.8 V | extracted core |
-| settling at vcm 0.8 and 1.0 V | <= 350 ns | 104.4 to 154.2 ns | 167.3 ns, ss_hot, vcm 0.8 V | extracted core |
-| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 102.6 to 103.7 dB | 91.7 dB, ss_cold, vcm 1.0 V | extracted core |
+| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.160 to 0.165 mV | 0.239 mV, ss_cold, vcm 0.8 V | extracted core |
+| settling at vcm 0.8 and 1.0 V | <= 350 ns | 109.1 to 154.0 ns | 167.5 ns, ss_hot, vcm 0.8 V | extracted core |
+| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 100.5 to 103.3 dB | 84.5 dB, ss_hot, vcm 1.0 V | extracted core |
 | hold-loop phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 76.8 to 76.9 deg | 75.8 deg, ss_hot, vcm 1.0 V | extracted core |
-| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.8 to 90.3 deg | 86.4 deg, ss_cold, vcm 1.0 V | extracted core |
-| power-up at vcm 0.8 and 1.0 V | <= 50 us | 11.96 us | 13.96 us, ss_cold, vcm 1.0 V | extracted core |
+| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.8 to 90.5 deg | 86.4 deg, ss_cold, vcm 1.0 V | extracted core |
+| power-up at vcm 0.8 and 1.0 V | <= 50 us | 11.96 us | 12.96 us, ff_hot, vcm 0.8 V | extracted core |
 | output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core |
-| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core |
-| output common mode, 30 mismatch samples | 0.78 to 0.82 V | 0.803 to 0.811 V | tt only | extracted core |
+| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.801 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core |
+| output common mode, 30 mismatch samples | 0.78 to 0.82 V | 0.802 to 0.809 V | tt only | extracted core |
 | vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.2 deg | 68.7 deg, ss_cold | extracted core |
 | model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model and extracted core |
 | core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc |
-| OTA saturation margin, hold point and output extremes | >= 50 mV | | 64.3 mV, ss_cold | schematic |
-| OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic |
-| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 288.8 Ohm, ss_hot | schematic |
-| output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic |
-| init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic |
+| OTA saturation margin, hold point and output extremes | >= 50 mV | 79.3 mV | 64.3 mV, ss_cold | schematic |
+| OTA open-loop gain, centre | >= 72 dB | 79.4 dB | 78.7 dB, ss_cold | schematic |
+| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | 77.7 dB | 72.9 dB, ss_hot | schematic |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | 178.8 Ohm | 288.8 Ohm, ss_hot | schematic |
+| output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | 4.31 kOhm | 15.7 kOhm, ss_cold | schematic |
+| init preset switch Ron | <= 11 kOhm | 1.01 kOhm | 3.09 kOhm, ss_cold | schematic |
 
 ## Offset budget
 
@@ -140,33 +141,36 @@ only to compare. Figures from the same run, vcm 0.9 V:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain error (%) | -0.0294 | -0.0301 | -0.0280 | -0.0317 |
-| a2 (1/V) | -2.7e-6 | -6.0e-6 | 2.7e-6 | -0.8e-6 |
-| a3 (1/V^2) | -3.7e-5 | 2.4e-5 | -2.2e-4 | -2.1e-4 |
-| offset at the output (uV) | -9.2 | -8.3 | -7.9 | -9.8 |
-| pedestal (mV) | 0.246 | 0.119 | 0.149 | 0.285 |
-| tracking lag (ns) | 10.4 | 10.2 | 20.0 | 11.9 |
-| charge-sharing fraction | 0.251 | 0.246 | 0.220 | 0.254 |
-| tau (ns) | 20.4 | 19.0 | 20.8 | 20.6 |
-| slew (V/us) | 8.52 | 9.00 | 7.82 | 8.37 |
+| gain error (%) | -0.0292 | -0.0298 | -0.0285 | -0.0318 |
+| a2 (1/V) | -1.0e-6 | -4.2e-6 | 4.0e-6 | -1.1e-6 |
+| a3 (1/V^2) | -4.8e-5 | 1.1e-5 | -2.1e-4 | -2.1e-4 |
+| offset at the output (uV) | -9.2 | -8.3 | -7.9 | -9.9 |
+| pedestal (mV) | 0.252 | 0.111 | 0.142 | 0.311 |
+| tracking lag (ns) | 10.5 | 10.3 | 20.0 | 11.9 |
+| charge-sharing fraction | 0.250 | 0.248 | 0.222 | 0.253 |
+| tau (ns) | 20.4 | 19.0 | 20.8 | 20.5 |
+| slew (V/us) | 8.50 | 9.02 | 7.83 | 8.34 |
 | droop (mV/us) | -0.0001 | -0.0000 | -0.0003 | -0.0003 |
-| ramp_err_mv, model against transistors | 0.0052 | 0.0101 | 0.0181 | 0.0088 |
+| ramp_err_mv, model against transistors | 0.0065 | 0.0075 | 0.0143 | 0.0183 |
 | ramp_err_perturbed_mv, gain error raised by 0.2 % | 0.989 | 0.988 | 0.992 | 0.990 |
-| SFDR of 4096 model samples at bin 1857 (dB) | 112.7 | 116.5 | 97.3 | 97.7 |
+| SFDR of 4096 model samples at bin 1857 (dB) | 110.5 | 119.6 | 97.9 | 97.7 |
 
 ## Sequencer
 
 | event | after rst_n is released |
 |---|---|
 | reset released inside (two-flop synchroniser on the falling edge of phi2) | 2 periods |
-| init (CMFB preset, outputs shorted) | periods 3 to 6 |
+| init (CMFB preset, outputs shorted) | from reset to the end of period 6, four periods after the synchroniser's release |
 | run (first sampling period) | period 7 |
 | valid | 28 periods after run starts |
 
-The valid count is twice the worst power-up figure with the sequencer in (13.96 us, ss_cold, vcm 1.0 V). In
-the power-up bench valid rises 35.98 us after the supply reaches its value. run and init change
-only in the 25 ns gap between phi2 falling and phi1 rising, and the phase drivers gate run with
-rst_n and init, so an unknown level from the logic never reaches a switch while rst_n is low.
+The valid count is more than twice the worst power-up figure with the sequencer in (12.96 us,
+ff_hot, vcm 0.8 V). In the power-up bench valid rises 35.98 us after the supply reaches its
+value. run and init change only in the 25 ns gap between phi2 falling and phi1 rising, and the
+phase drivers gate run with rst_n and init, so an unknown level from the logic never reaches a
+switch while rst_n is low. Through reset and init the outputs stay shorted and p2 low, but the
+input switches still open once a period, so their boost capacitors are charged before the first
+sample.
 Synthesis in the stock ORFS flow on sky130hd gives the sequencer 34 cells in 425 um2 of
 standard-cell area. After routing, setup slack is 17.14 ns at the slow corner and 18.90 ns at the
 fast one; the slack rows above take the worst of setup and hold, which is hold at both.
@@ -192,8 +196,8 @@ The 1.0 V step at each corner, error against the final value from the start of h
 
 The output common mode at power-up, sampled at the ADC instant of each period. The benches
 release rst_n 2 us after the supply is up. Through reset and init the outputs are shorted at
-vcmref, so the common mode reads 0.80 V; the first holds after run starts move it (to 0.64 V for
-one sample at ss_cold) before the CMFB brings it within 2 mV of its final value:
+vcmref, so the common mode reads 0.80 V; the first holds after run starts lift it by 14 to 23 mV,
+and the CMFB brings it within 2 mV of its final value four to five periods later:
 
 ![power-up common mode](powerup_cm.png)
 
