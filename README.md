@@ -201,7 +201,8 @@ held output at zero input (the model's offset) out of held_error; and a preset c
 long fails the logic bench (all three in signoff/rawtrack.toml). The offset budget, term by term from the op bench at tt on the schematic, is 0.415 mV for the
 pair, 0.326 mV for the sinks, 0.239 mV for the sources and an estimated 0.109 mV for the
 current-factor terms (the kit models none, so 1 %·um is assumed), 0.590 mV in all; the 30
-fixed-seed samples give 0.608 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
+fixed-seed samples give 0.608 mV, and 300 samples from `make montecarlo` outside CI give
+0.602 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
 the sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held
 samples follow the input.
 

@@ -126,10 +126,12 @@ at the hold point at tt on the schematic (gm ratios and beta from the operating 
 
 The input column divides by beta = 0.631. The kit models no current-factor mismatch, so that term
 is an estimate at an assumed 1 % um and is absent from the mismatch run. The 30 fixed-seed
-samples of the offset row give 0.419 mV against the budget's 0.579 mV of VT terms.
-The draws follow the order of the devices in the netlist, so they changed when the sequencer's
-gate and the hold load were added; the same 30 seeds gave 0.580 mV on the circuit before (CI run
-on acfbac2). A sigma from 30 samples has a standard error of about 13 %.
+samples of the offset row give 0.608 mV against the budget's 0.579 mV of VT terms, and
+`make montecarlo` (300 fixed-seed samples at tt, run on the circuit of commit f216392 outside CI)
+gives 0.602 mV, with every sample's offset within -1.64 to 1.87 mV and every output common mode
+within 0.801 to 0.810 V. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one
+sample's first hold after reset was taken by input switches whose boost capacitors had never been
+charged; the phase drivers were mended (doc/failures.md, item 36) before this run.
 
 ## Model
 

@@ -164,6 +164,8 @@ that showed them.
     and refresh their boost capacitors, while p1 and p1e stay high and p2 low as before. The
     offset bench over samples 1 to 41 then held seed 41 at 0.13 mV in every hold (sigma 0.603 mV
     for holds 1, 2 and 3 alike), and power-up at ss_cold, vcm 1.0 V, went from 13.96 to 11.96 us.
+    `make montecarlo` on the mended circuit (commit f216392): 0.602 mV over 300 samples, every
+    sample within -1.64 to 1.87 mV.
 
 37. **The model bench failed at ss_cold in the CI run on a5d0d87** with "File exists": its two
     decks that run at once each made the run folder's link to the compiled sequencer when they
