@@ -197,3 +197,23 @@ was added. The worst figure of each row over the five, from that run on commit 1
 | ota_gain_centre, ota_gain_edge | 78.5 dB, 72.9 dB | ff_hot_low; ss_hot_rclow |
 | switch_ron | 294 Ohm | ss_hot_rclow |
 | cm_switch_ron, init_switch_ron | 13.6 kOhm, 2.97 kOhm | ss_hot_rclow |
+
+After this issue's changes (the hold load, the phase drivers' run gate and p1d request, the
+sequencer in the assembly), the same benches ran again at the same five crossings, on the
+circuit of commit f216392 (run from commit dcc7217, outside CI, one run folder a bench and
+corner under build/crossings). Every row was met at every crossing; the worst of each:
+
+| row | worst | where |
+|---|---|---|
+| held_error | -20.8 uV | ff_cold, vcm 1.0 V |
+| output_cm_hold | 0.8159 V | ff_hot_low, vcm 1.0 V |
+| output_cm | 0.8129 V | ff_hot_low, vcm 1.0 V |
+| settling, settling_vcm | 166.8 ns | ff_hot_rchigh, vcm 0.8 V |
+| held_gain_error | -0.211 mV | ff_cold, vcm 0.8 V |
+| pm_hold, pm_cm | 75.2 deg, 86.1 deg | ss_hot_rclow, vcm 1.0 V; ss_cold_high, vcm 1.0 V |
+| pm_vcmi | 65.8 deg | ff_cold |
+| powerup | 12.96 us | ff_cold; ss_cold_high and ff_cold at vcm 0.8 V |
+| sat_margin | 66.4 mV | ss_cold_high |
+| ota_gain_centre, ota_gain_edge | 78.5 dB, 72.9 dB | ff_hot_low; ss_hot_rclow |
+| switch_ron | 294 Ohm | ss_hot_rclow |
+| cm_switch_ron, init_switch_ron | 13.6 kOhm, 2.97 kOhm | ss_hot_rclow |
