@@ -11,6 +11,8 @@ Vphi1t phi1t 0 PWL(9000n 0 9001n {vdd} 9450n {vdd} 9451n 0)
 Vphi2 phi2s phi2t PULSE(0 {vdd} 475n 1n 1n 499n 1u 9)
 Vphi2t phi2t 0 PWL(9475n 0 9476n {vdd} 11975n {vdd} 11976n 0)
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
+* power-down off
+Vpd pds 0 0
 Vip vips 0 {vcm+0.25}
 Vin vins 0 {vcm-0.25}
 

@@ -10,4 +10,5 @@ Cadcn outn 0 2p
 Rphi1 phi1s phi1 100
 Rphi2 phi2s phi2 100
 Rrst rst_ns rst_n 1k
-Xdut vip vin outp outn phi1 phi2 rst_n iref vcmref valid vdd 0 rawtrack
+Rpd pds pd 1k
+Xdut vip vin outp outn phi1 phi2 rst_n pd iref vcmref valid vdd 0 rawtrack

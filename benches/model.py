@@ -81,7 +81,8 @@ def simulate(folder, name, body, saves, stop, max_step, waves):
              f".include {ROOT / 'benches' / 'dut.inc'}",
              f".param vcm = {vcm():.6g}",
              "Vdd vdd 0 {vdd}",
-             f"Vrst rst_ns 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-9:.6e} {{vdd}})"]
+             f"Vrst rst_ns 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-9:.6e} {{vdd}})",
+             "Vpd pds 0 0"]
     lines += body
     # ngspice cuts trtol to 1 for the sequencer's XSPICE devices, so we set back the default 7
     lines += [".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves),

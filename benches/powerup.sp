@@ -9,6 +9,8 @@ Vdd vdd 0 PWL(0 0 5u {vdd})
 .include $ROOT/benches/clocks.inc
 * reset released 2 us after the supply is up
 Vrst rst_ns 0 PWL(0 0 7u 0 7.001u {vdd})
+* power-down off
+Vpd pds 0 0
 Vip vips 0 {vcm}
 Vin vins 0 {vcm}
 

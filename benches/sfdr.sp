@@ -7,6 +7,8 @@
 .include $ROOT/benches/clocks.inc
 Vdd vdd 0 {vdd}
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
+* power-down off
+Vpd pds 0 0
 * the sine starts with the sequencer's first sample, 7 us after reset
 Vip vips 0 SIN({vcm} 0.25 {fin} 6u)
 Vin vins 0 SIN({vcm} -0.25 {fin} 6u)

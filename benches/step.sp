@@ -12,6 +12,8 @@ Vphi1t phi1t 0 PWL(8000n 0 8001n {vdd} 8450n {vdd} 8451n 0 11000n 0 11001n {vdd}
 Vphi2 phi2s phi2t PULSE(0 {vdd} 475n 1n 1n 499n 1u 8)
 Vphi2t phi2t 0 PWL(8475n 0 8476n {vdd} 10975n {vdd} 10976n 0 11475n 0 11476n {vdd} 13975n {vdd} 13976n 0)
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
+* power-down off
+Vpd pds 0 0
 
 * -0.5 V, then +0.5 V, then -0.5 V differential
 Vip vips 0 PWL(0 {vcm-0.25} 7980n {vcm-0.25} 7981n {vcm+0.25} 10980n {vcm+0.25} 10981n {vcm-0.25})

@@ -7,6 +7,8 @@ Vdd vdd 0 {vdd}
 
 .include $ROOT/benches/clocks.inc
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
+* power-down off
+Vpd pds 0 0
 Vip vips 0 {vcm}
 Vin vins 0 {vcm}
 

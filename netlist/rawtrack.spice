@@ -1,9 +1,9 @@
 * rawtrack assembly (hand-written)
 
-.subckt rawtrack vip vin outp outn phi1 phi2 rst_n iref vcmref valid vdd vss
+.subckt rawtrack vip vin outp outn phi1 phi2 rst_n pd iref vcmref valid vdd vss
 
-* sequencer (rtl/seq.sv, compiled by make netlist) on the falling edge of phi2; pd tied low
-Aseq_in [phi2 rst_n vss] [clock_d rst_n_d pd_d] seq_in
+* sequencer (rtl/seq.sv, compiled by make netlist) on the falling edge of phi2
+Aseq_in [phi2 rst_n pd] [clock_d rst_n_d pd_d] seq_in
 Aseq [clock_d rst_n_d pd_d] [run_d init_d valid_d] seq_logic
 Aseq_out [run_d init_d valid_d] [run init valid] seq_out
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/netlist/seq.vvp"]
