@@ -172,6 +172,29 @@ that showed them.
     found none. Fix: each tries to make it and accepts one that is already there if it leads to
     the same file.
 
+## Slow tail of the step
+
+38. **The 1.0 V step settles with a slow tail at ss_hot** (design review D4): at vcm 0.9 V the
+    held output is still 84 uV from its final value 200 ns into hold, 40 uV at 250 ns and 21 uV
+    at 300 ns, decaying with a time constant of 70 to 75 ns, after the main settling (0.48 mV at
+    150 ns). The differential loop is not its source. Its loop gain from the loop bench at the
+    same corner (ss_hot, vcm 0.9 V) falls at 20.0 dB a decade with no kink from 20 kHz to 5 MHz
+    (the unity-gain frequency is 5.5 MHz), so neither the folding node nor the hold load adds a
+    pole-zero doublet there. The step bench, rerun with the outputs and the CMFB node saved,
+    shows the source to be the common-mode loop. Slewing pulls the output common mode 50 mV down
+    at 20 ns into hold, it overshoots to +35 mV at 100 ns and then decays with a time constant of
+    about 80 ns (23, 13, 6.9 and 3.8 mV at 150, 200, 250 and 300 ns), which is the common-mode
+    loop's unity-gain frequency of 1.7 MHz (loop bench, same corner) closing its loop. With the
+    outputs at 1.05 and 0.55 V the two halves have different output conductances, so the
+    common-mode error reaches the differential output at about 5.8 uV a mV (-45 dB), and the
+    ratio of the two tails stays at 5.5 to 5.9 uV a mV from 200 to 300 ns. The OTA inputs show
+    the same tail (28 uV at 250 ns). A faster common-mode loop would shorten it, but the CMFB
+    is sized so that its unity-gain frequency stays at or below the differential loop's, and the
+    change would be in the drawn core. At 40 uV the tail costs nothing against the 0.5 mV
+    settling band, so the circuit is unchanged. Runs: step and loop benches at ss_hot, vcm 0.9 V,
+    on commit 373bf7e (extracted core), with outp, outn and cmfb saved in a copy of the step
+    deck.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
