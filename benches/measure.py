@@ -94,6 +94,29 @@ def powerup(folder):
     print(f"settle_us = {settle * 1e6:.3f}")
 
 
+def first_after(instants, values, moment):
+    """The first sample taken after `moment`."""
+    later = np.flatnonzero(instants > moment)
+    if len(later) == 0:
+        raise ValueError(f"no sample after {moment:g} s")
+    return instants[later[0]], values[later[0]]
+
+
+def wake(folder):
+    samples = read_columns(os.path.join(folder, "wake_samples.txt"),
+                           ["instant", "cm", "held", "ready", "valid_rise"])
+    ready = samples["ready"][0]
+    settle, final = settled_since(samples["instant"], samples["cm"], ready, 2e-3)
+    valid = samples["valid_rise"][0] - ready
+    instant, held = first_after(samples["instant"], samples["held"], samples["valid_rise"][0])
+    print(f"cm_final_v = {final:.5f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"valid_us = {valid * 1e6:.3f}")
+    print(f"valid_margin_us = {(valid - settle) * 1e6:.3f}")
+    print(f"first_err_mv = {(held - 0.5) * 1e3:.4f}")
+    print(f"first sample after valid at {instant * 1e6:.3f} us")
+
+
 def sfdr(folder):
     samples = read_columns(os.path.join(folder, "sfdr_held.txt"), ["held"])["held"]
     if len(samples) != SFDR_COUNT:
@@ -104,7 +127,7 @@ def sfdr(folder):
     print(f"largest spur in bin {spur_bin}")
 
 
-BENCHES = {"step": step, "powerup": powerup, "sfdr": sfdr}
+BENCHES = {"step": step, "powerup": powerup, "sfdr": sfdr, "wake": wake}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -135,10 +135,53 @@ class Sfdr(unittest.TestCase):
             self.assertIn("sfdr_db = 60.000", result.stdout)
 
 
+class Wake(unittest.TestCase):
+    instants = 39.955e-6 + np.arange(26) * 1e-6
+
+    def record(self, folder, valid_rise, held=None):
+        cm = 0.8 + 0.02 * np.exp(-(self.instants - 39e-6) / 1e-6)
+        if held is None:
+            held = np.full(26, 0.5)
+        write(os.path.join(folder, "wake_samples.txt"),
+              {"instant": self.instants, "cm": cm, "held": held,
+               "ready": np.full(26, 39e-6), "valid_rise": np.full(26, valid_rise)})
+        result = run("wake", folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+    def test_known_settling_and_valid(self):
+        # 20 mV decaying with 1 us is within 2 mV after 2.3 us: the sample at 41.955 us
+        with tempfile.TemporaryDirectory() as folder:
+            figures = self.record(folder, 53.98e-6)
+        self.assertEqual(figures["settle_us"], "2.955")
+        self.assertEqual(figures["valid_us"], "14.980")
+        self.assertEqual(figures["valid_margin_us"], "12.025")
+
+    def test_valid_before_settling_reads_negative(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures = self.record(folder, 40.5e-6)
+        self.assertEqual(figures["valid_margin_us"], "-1.455")
+
+    def test_first_sample_after_valid_is_taken(self):
+        held = np.full(26, 0.5)
+        held[14] = 0.5003
+        held[15] = 0.4998
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(self.record(folder, 53.98e-6, held)["first_err_mv"], "-0.2000")
+            self.assertEqual(self.record(folder, 52.98e-6, held)["first_err_mv"], "0.3000")
+
+    def test_valid_after_the_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(os.path.join(folder, "wake_samples.txt"),
+                  {"instant": self.instants, "cm": np.full(26, 0.8), "held": np.full(26, 0.5),
+                   "ready": np.full(26, 39e-6), "valid_rise": np.full(26, 70e-6)})
+            self.assertNotEqual(run("wake", folder).returncode, 0)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            for bench in ("step", "powerup", "sfdr"):
+            for bench in ("step", "powerup", "sfdr", "wake"):
                 result = run(bench, folder)
                 self.assertNotEqual(result.returncode, 0)
                 self.assertNotIn(" = ", result.stdout)
