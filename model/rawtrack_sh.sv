@@ -5,6 +5,7 @@
 // are shorted at the output common mode; when phi1 falls the sample is frozen and the released
 // outputs take a pedestal. In hold (phi2) the flip shares charge onto the outputs at once, and the
 // OTA then slews and settles with one time constant toward the held transfer, which droops.
+// While pd is high both outputs rest at the output common mode, as the preset switches hold them.
 // The defaults are what `signoff sim signoff/rawtrack.toml model --corner tt` fitted to the
 // circuit of commit 1758a05 (extracted core, input common mode 0.9 V).
 module rawtrack_sh #(
@@ -25,6 +26,7 @@ module rawtrack_sh #(
   input  real  vin,
   input  logic phi1,
   input  logic phi2,
+  input  logic pd,
   output real  outp,
   output real  outn
 );
@@ -78,10 +80,10 @@ module rawtrack_sh #(
     return transfer(sampled) + droop * (t - hold_start);
   endfunction
 
-  // Both phases high or either unknown has no defined output. The outputs are then NaN, so
-  // that any check of a held value fails.
+  // Both phases high, or pd or either phase unknown, has no defined output. The outputs are
+  // then NaN, so that any check of a held value fails.
   function automatic logic defined();
-    return !$isunknown(phi1) && !$isunknown(phi2) && !(phi1 && phi2);
+    return !$isunknown(pd) && (pd || (!$isunknown(phi1) && !$isunknown(phi2) && !(phi1 && phi2)));
   endfunction
 
   // every state from the last update to time t, in the phase that held over that interval
@@ -118,11 +120,15 @@ module rawtrack_sh #(
     end
   end
 
-  always @(phi1 or phi2) begin
+  always @(phi1 or phi2 or pd) begin
     advance(now());
     if (!defined()) begin
       tracking = 1'b0;
       holding = 1'b0;
+    end else if (pd) begin
+      tracking = 1'b0;
+      holding = 1'b0;
+      vod = 0.0;
     end else begin
       // output short, and its release
       if (phi1)

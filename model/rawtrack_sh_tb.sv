@@ -12,6 +12,7 @@ module rawtrack_sh_tb;
 
   real vip, vin, outp, outn;
   logic phi1 = 1'b0, phi2 = 1'b0;
+  logic pd = 1'b0;
 
   rawtrack_sh dut (.*);
 

@@ -1,22 +1,26 @@
 `timescale 1ns / 1ps
 
-// Start-up sequencer of the sample-and-hold. Every flop runs on the falling edge of phi2, so
-// run and init only change in the gap before phi1 rises. Out of reset we hold the CMFB preset
-// (init) for INIT_PERIODS periods, then start sampling (run), and raise valid SETTLE_PERIODS
-// periods later, once the output common mode has settled. rst_n is asserted asynchronously and
-// released through a two-flop synchroniser, and any state outside the three legal ones goes
-// back to reset.
+// Start-up and wake-up sequencer of the sample-and-hold. Every flop runs on the falling edge of
+// phi2, so run and init only change in the gap before phi1 rises. rst_n and pd both clear the
+// sequence asynchronously (valid falls at once) and are released through one two-flop
+// synchroniser, after which we hold the CMFB preset (init), start sampling (run) and raise valid
+// once the output common mode has settled. A release is a wake, with its own shorter counts, only
+// if valid has been high since rst_n was last asserted. Any other release, including the first pd
+// release after power-up, takes the power-up counts.
 
 module seq #(
     parameter int INIT_PERIODS = 4,
     // The power-up row's worst figure with the sequencer in is 12.96 us from the supply
     // (ff_hot, vcm 0.8 V). We wait more than twice that from run, which still covers an rst_n
     // released as soon as the supply is up.
-    parameter int SETTLE_PERIODS = 28
+    parameter int SETTLE_PERIODS = 28,
+    parameter int WAKE_INIT_PERIODS = 2,
+    // provisional, until the wake bench gives its worst figure
+    parameter int WAKE_SETTLE_PERIODS = 12
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic pd,  // reserved for the power-down mode, no function yet
+    input  logic pd,
     output logic run,
     output logic init,
     output logic valid
@@ -27,23 +31,47 @@ module seq #(
     localparam logic [2:0] SETTLE = 3'b010;
     localparam logic [2:0] READY = 3'b110;
 
-    localparam int COUNT_BITS =
-        $clog2(INIT_PERIODS > SETTLE_PERIODS ? INIT_PERIODS : SETTLE_PERIODS);
+    localparam int LONGEST = INIT_PERIODS > SETTLE_PERIODS ? INIT_PERIODS : SETTLE_PERIODS;
+    localparam int COUNT_BITS = $clog2(LONGEST > WAKE_SETTLE_PERIODS ? LONGEST : WAKE_SETTLE_PERIODS);
 
+    logic clear_n;
     logic [1:0] sync;
     logic reset_n;
     logic [2:0] state;
     logic [COUNT_BITS-1:0] count;
+    logic was_ready;
+    logic [COUNT_BITS-1:0] preset_last, settle_last;
+
+    assign clear_n = rst_n & ~pd;
 
     // reset synchroniser
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge clear_n) begin
+        if (!clear_n)
             sync <= 2'b00;
         else
             sync <= {sync[0], 1'b1};
     end
 
     assign reset_n = sync[1];
+
+    // Wake flag, set with valid and left alone by pd. rst_n may be released at any time without
+    // a recovery hazard, because the sequence is then held in PRESET and the flag's next value is
+    // its reset value. A pd assertion at the very edge that raises valid may leave the flag clear,
+    // which only makes the wake take the power-up counts. An illegal state clears it too.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            was_ready <= 1'b0;
+        else if (state != PRESET && state != SETTLE && state != READY)
+            was_ready <= 1'b0;
+        else if (state == SETTLE && count >= settle_last)
+            was_ready <= 1'b1;
+    end
+
+    // counts of this sequence
+    assign preset_last = was_ready ? COUNT_BITS'(WAKE_INIT_PERIODS - 1)
+                                   : COUNT_BITS'(INIT_PERIODS - 1);
+    assign settle_last = was_ready ? COUNT_BITS'(WAKE_SETTLE_PERIODS - 1)
+                                   : COUNT_BITS'(SETTLE_PERIODS - 1);
 
     // sequence
     always_ff @(negedge clk or negedge reset_n) begin
@@ -53,14 +81,14 @@ module seq #(
         end else begin
             case (state)
                 PRESET:
-                    if (count >= COUNT_BITS'(INIT_PERIODS - 1)) begin
+                    if (count >= preset_last) begin
                         state <= SETTLE;
                         count <= '0;
                     end else begin
                         count <= count + 1'b1;
                     end
                 SETTLE:
-                    if (count >= COUNT_BITS'(SETTLE_PERIODS - 1)) begin
+                    if (count >= settle_last) begin
                         state <= READY;
                         count <= '0;
                     end else begin
