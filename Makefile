@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := bootsw sampler core bias phases
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow crossings clean
+.PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow leakage crossings clean
 
 all: netlist
 
@@ -77,6 +77,13 @@ logic: venv
 # the sequencer through the stock ORFS flow, build/flow
 flow:
 	signoff sim signoff/rawtrack.toml flow
+
+# The sequencer's leakage from the routed netlist that `make flow` leaves, at tt and at ff, 100 C,
+# 1.95 V. The kit has no Liberty at 125 C, so that file, the hottest fast one, stands for ff_hot.
+LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
+leakage:
+	python3 flow/leakage.py build/flow/results/sky130hd/seq/base/6_final.v \
+	  $(LIBERTY)tt_025C_1v80.lib $(LIBERTY)ff_100C_1v95.lib
 
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh

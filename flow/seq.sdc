@@ -11,11 +11,11 @@ create_clock -name phi1 -period $period -waveform {0.0 450.0}
 set_output_delay 5.0 -clock phi1 [get_ports {run init valid}]
 set_load 0.02 [get_ports {run init valid}]
 
-set_input_delay 10.0 -clock phi2 -clock_fall [get_ports pd]
 set_input_transition 1.0 [all_inputs]
 
-# rst_n is asynchronous and enters only the reset synchroniser
-set_false_path -from [get_ports rst_n]
+# rst_n and pd are asynchronous and clear the reset synchroniser. rst_n also clears the wake
+# flag, whose next value equals its reset value whenever rst_n is released.
+set_false_path -from [get_ports {rst_n pd}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

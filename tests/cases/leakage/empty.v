@@ -1,0 +1,3 @@
+module seq (clk);
+ input clk;
+endmodule
