@@ -70,8 +70,9 @@ asynchronously and released through a two-flop synchroniser, and any illegal sta
 reset. After the release, init holds the CMFB preset (outputs shorted, Cc charged to vcmref -
 vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is more
 than twice the worst power-up figure measured with the sequencer in (12.96 us from the supply at
-ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up. pd is
-reserved for the power-down mode and tied low. In the whole-circuit benches seq runs in Icarus
+ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up. pd clears
+seq as rst_n does and is released through the same synchroniser (see Sequencer logic and flow).
+In the whole-circuit benches seq runs in Icarus
 inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
 rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low.
 Through reset and init they keep the outputs shorted and p2 low but still open the input
@@ -136,13 +137,32 @@ shown to fail on a wrong model), and the SFDR of 4096 coherent model samples at 
 `make logic` runs the logic bench in Icarus: a self-checking testbench around the model, with a
 copy of the phase drivers' run latch gating its phases, checks the init and valid counts, that
 run and init change only in the gap after phi2 falls and are never high together, and that held
-samples match the input within 1 mV once valid is high. A reset test releases rst_n with the
-clock stopped, at -2, 0 and +2 ns around a phi2 falling edge and from an illegal state, and fails
-on any unknown output. `make flow` routes seq through the kit's stock ORFS flow on sky130hd
-(flow/run.sh, about a minute) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-Liberty, a 5 % derate and rst_n into the synchroniser as the only false path; run, init and valid
-are timed against phi1 rising 25 ns after phi2 falls. It prints the routing, DRC and antenna
-violations and the worst setup or hold slack at each corner.
+samples match the input within 1 mV once valid is high, including after a wake. While pd is high
+it checks that valid is low and that the model's outputs rest at 0.8 V. A reset test asserts and
+releases rst_n and pd with the clock stopped, at -2, 0 and +2 ns around a phi2 falling edge, in
+either order, and in every state of a power-up and of a wake, and sends the state to an illegal
+code. It checks both sets of counts and fails on any unknown output. `make flow` routes seq
+through the kit's stock ORFS flow on sky130hd (flow/run.sh, about a minute) with the slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5 % derate and rst_n and pd into the
+synchroniser as the only false paths. run, init and valid are timed against phi1 rising 25 ns
+after phi2 falls. It prints the routing, DRC and antenna violations and the worst setup or hold
+slack at each corner.
+
+seq tells a wake from a power-up by one flag, which rises with valid and is cleared only by
+rst_n or an illegal state. A release of pd with the flag set is a wake. init then holds the
+preset for two periods (WAKE_INIT_PERIODS) and valid rises twelve periods after run
+(WAKE_SETTLE_PERIODS). Every other release takes the power-up counts. A power-up with pd high
+therefore waits the full 28 periods whether pd is released before or after rst_n, because seq
+cannot tell how long the supply has been up. The wake count of 12 periods is provisional until
+the wake bench gives its worst figure.
+
+`make leakage` sums the routed sequencer's leakage from the kit's Liberty at tt and at ff, 100 C,
+1.95 V, the nearest file to ff_hot (the kit has none at 125 C).
+
+| Liberty | cells | leakage | current |
+|---|---|---|---|
+| tt_025C_1v80 | 89 | 0.43 nW | 0.24 nA |
+| ff_100C_1v95 | 89 | 1148 nW | 0.59 uA |
 
 ## Results
 
@@ -219,6 +239,7 @@ make layout     # the drawn core, build/layout/core.gds
 make model      # the model alone at its typical parameters: build/model_spectrum.png, 4096 held samples
 make logic      # the sequencer's testbench around the model and its reset test, in Icarus
 make flow       # the sequencer through the stock ORFS flow, build/flow
+make leakage    # the routed sequencer's leakage from the kit's Liberty, after make flow
 make plots      # the datasheet's plots, from the run folders that `make check` leaves
 make montecarlo # the offset bench over 300 fixed-seed mismatch samples at tt, outside CI
 make crossings  # each block's shortest bench at the crossing corners, outside CI
