@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
-// Start-up and wake-up sequencer of the sample-and-hold. Every flop runs on the falling edge of
-// phi2, so run and init only change in the gap before phi1 rises. rst_n and pd both clear the
+// Start-up and wake-up sequencer of the sample-and-hold, whose flops all run on the falling edge
+// of phi2, so run and init only change in the gap before phi1 rises. rst_n and pd both clear the
 // sequence asynchronously (valid falls at once) and are released through one two-flop
-// synchroniser, after which we hold the CMFB preset (init), start sampling (run) and raise valid
-// once the output common mode has settled. A release is a wake, with its own shorter counts, only
-// if valid has been high since rst_n was last asserted. Any other release, including the first pd
-// release after power-up, takes the power-up counts.
+// synchroniser. We then hold the CMFB preset (init), start sampling (run) and raise valid once the
+// output common mode has settled. A release counts as a wake, with shorter counts of its own, only
+// if valid has been high since rst_n was last asserted.
 
 module seq #(
     parameter int INIT_PERIODS = 4,
@@ -54,10 +53,12 @@ module seq #(
 
     assign reset_n = sync[1];
 
-    // Wake flag, set with valid and left alone by pd. rst_n may be released at any time without
-    // a recovery hazard, because the sequence is then held in PRESET and the flag's next value is
-    // its reset value. A pd assertion at the very edge that raises valid may leave the flag clear,
-    // which only makes the wake take the power-up counts. An illegal state clears it too.
+    // Wake flag, set with valid and cleared only by rst_n or an illegal state. A power-up with pd
+    // high therefore takes the power-up counts, since we cannot tell how long the supply has been
+    // up. rst_n may be released at any time without a recovery hazard, because the sequence is
+    // then held in PRESET and the flag's next value is its reset value. A pd assertion at the very
+    // edge that raises valid may leave the flag clear, which only makes that wake take the
+    // power-up counts.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             was_ready <= 1'b0;
