@@ -83,10 +83,6 @@ module seq_reset_tb;
             fail($sformatf("asserted, but valid run init = %b", outputs));
     end
 
-    function automatic string line_name(input int line);
-        return line == PD ? "pd" : "rst_n";
-    endfunction
-
     task automatic set_line(input int line, input logic asserted);
         if (line == PD)
             pd = asserted;
