@@ -20,8 +20,8 @@ $(VENV)/done:
 	$(VENV)/bin/pip install --quiet numpy matplotlib
 	touch $@
 
-# xschem netlists of the drawn cells, each with the cells below it, and the sequencer compiled
-# for the assembly's d_cosim instance
+# xschem netlists of the drawn cells, each with the cells below it, the sequencer compiled
+# for the assembly's d_cosim instance, and the stress bench's saves of every device terminal
 netlist:
 	mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && for cell in $(CELLS); do \
@@ -30,6 +30,7 @@ netlist:
 	  test -s ../build/netlist/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
 	done
 	iverilog -g2012 -o build/netlist/seq.vvp rtl/seq.sv
+	python3 benches/stress.py saves build/netlist/stress_saves.inc
 
 # the drawn core; Magic starts from an empty folder, since it would read stale cells back
 layout: netlist

@@ -1,0 +1,25 @@
+* stress: voltages across every MOS of the switches and the sampler over full-scale inputs
+.param vcm = 1.0
+
+.include $ROOT/netlist/rawtrack.spice
+.include $ROOT/benches/dut.inc
+.include $ROOT/build/netlist/stress_saves.inc
+Vdd vdd 0 {vdd}
+
+.include $ROOT/benches/clocks.inc
+Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
+* power-down off
+Vpd pds 0 0
+
+* +0.5 V differential through reset, init and the first hold (period 7), -0.5 V for the next
+* sample and hold, then back to +0.5 V in the middle of that hold, so that each input switch
+* stands off 1.25 V against a bottom plate held at 0.55 V and then closes onto it
+Vip vips 0 PWL(0 {vcm+0.25} 7980n {vcm+0.25} 7981n {vcm-0.25} 8700n {vcm-0.25} 8701n {vcm+0.25})
+Vin vins 0 PWL(0 {vcm-0.25} 7980n {vcm-0.25} 7981n {vcm+0.25} 8700n {vcm+0.25} 8701n {vcm-0.25})
+
+.control
+set num_threads=1
+tran 1n 9.1u 0 1n
+write stress_wave.raw
+.endc
+.end

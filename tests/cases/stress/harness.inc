@@ -1,0 +1,2 @@
+* bench harness for the stress check's tests
+Xdut ina inb vdd 0 rawtrack
