@@ -19,6 +19,9 @@ Vin vins 0 PWL(0 {vcm-0.25} 7980n {vcm-0.25} 7981n {vcm+0.25} 8700n {vcm+0.25} 8
 
 .control
 set num_threads=1
+* The trapezoidal rule rings by up to 0.1 V on the phase lines at their edges (p2 at 2.08 V
+* with vdd at 1.98 V, ff_hot), which this bench would read as stress, so we integrate by Gear.
+option method=gear
 tran 1n 9.1u 0 1n
 write stress_wave.raw
 .endc

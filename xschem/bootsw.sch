@@ -17,7 +17,8 @@ T {small, charges boost bottom only} 150 50 0 0 0.25 0.25 {layer=8}
 T {estimated wiring and plate loads} -330 -210 0 0 0.25 0.25 {layer=8}
 T {cascode, keeps vin + vdd off M10} 540 -290 0 0 0.25 0.25 {layer=8}
 T {long L: hot leakage off gate} 840 -30 0 0 0.25 0.25 {layer=8}
-T {minimum, holds mid near vdd} 1180 -160 0 0 0.25 0.25 {layer=8}
+T {1 um: mid at vdd as the gate rises,
+so M9 stands off vin only} 1180 -160 0 0 0.25 0.25 {layer=8}
 T {W 6: about 150 Ohm at tt} 540 120 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/bootsw.py; this schematic is the source} -220 -850 0 0 0.25 0.25 {layer=8}
 N -200 -660 1200 -660 {}
@@ -232,10 +233,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1120 -190 0 1 {name=M11
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 -190 0 1 {name=M11
 L=0.15
-W=0.42
-body=vss
+W=1
+body=vdd
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,7 +245,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {capa.sym} -140 -120 0 0 {name=Cwbot
@@ -272,5 +273,5 @@ C {lab_wire.sym} 640 -340 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 840 -220 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 -100 0 0 {name=l14 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 900 -50 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 -190 0 1 {name=l16 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1160 -190 0 1 {name=l16 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} 1000 -160 0 0 {name=l17 sig_type=std_logic lab=mid}
