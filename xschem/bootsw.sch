@@ -20,6 +20,11 @@ T {long L: hot leakage off gate} 840 -30 0 0 0.25 0.25 {layer=8}
 T {1 um: mid at vdd as the gate rises,
 so M9 stands off vin only} 1180 -160 0 0 0.25 0.25 {layer=8}
 T {W 6: about 150 Ohm at tt} 540 120 0 0 0.25 0.25 {layer=8}
+T {20 kOhm slows M8's turn-off, so M6 holds
+pgate while M8's channel charge leaves} -250 -410 0 0 0.25 0.25 {layer=8}
+T {fast M8 turn-on at turn-off} -150 -300 0 0 0.25 0.25 {layer=8}
+T {dummy, takes M11's channel
+charge off mid at turn-off} 1090 -90 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/bootsw.py; this schematic is the source} -220 -850 0 0 0.25 0.25 {layer=8}
 N -200 -660 1200 -660 {}
 N 700 -660 700 -590 {}
@@ -31,6 +36,12 @@ N 0 -480 500 -480 {}
 N 500 -480 700 -480 {}
 N 160 -430 160 -410 {}
 N 100 -380 120 -380 {}
+N 80 -380 100 -380 {}
+N 80 -380 80 -360 {}
+N 1040 -130 1040 -160 {}
+N 1040 -70 1070 -70 {}
+N 1070 -70 1070 -130 {}
+N 1040 -130 1070 -130 {}
 N 100 -220 120 -220 {}
 N 160 -350 160 -300 {}
 N 160 -300 160 -250 {}
@@ -73,7 +84,8 @@ N 1100 -660 1100 -220 {}
 N 1140 -190 1160 -190 {}
 N 900 -190 900 -160 {}
 N 900 -160 900 -130 {}
-N 900 -160 1100 -160 {}
+N 900 -160 1040 -160 {}
+N 1040 -160 1100 -160 {}
 N -200 100 300 100 {}
 N 300 100 470 100 {}
 N 300 -10 300 100 {}
@@ -261,7 +273,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} -200 -660 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 250 -480 0 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 160 -430 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -380 0 0 {name=l4 sig_type=std_logic lab=en}
+C {lab_pin.sym} 80 -440 3 0 {name=l4 sig_type=std_logic lab=en}
 C {lab_pin.sym} 100 -220 0 0 {name=l5 sig_type=std_logic lab=en}
 C {lab_wire.sym} 270 -300 0 0 {name=l6 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 60 -60 0 1 {name=l7 sig_type=std_logic lab=en_b}
@@ -275,3 +287,43 @@ C {lab_pin.sym} 840 -100 0 0 {name=l14 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 900 -50 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -190 0 1 {name=l16 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} 1000 -160 0 0 {name=l17 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/res_high_po_0p35.sym} 80 -410 0 0 {name=R8
+L=18
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 60 -330 0 0 {name=M14
+L=0.15
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 -100 0 0 {name=M13
+L=0.15
+W=0.5
+body=mid
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -410 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -330 0 0 {name=l19 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 80 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 -100 0 0 {name=l21 sig_type=std_logic lab=en}
+C {lab_wire.sym} 90 -380 0 0 {name=l22 sig_type=std_logic lab=en_pu}
