@@ -195,6 +195,45 @@ that showed them.
     on commit 373bf7e (extracted core), with outp, outn and cmfb saved in a copy of the step
     deck.
 
+## Device stress
+
+The stress bench (benches/stress.sp, benches/stress.py) saves every terminal of every MOS in the
+four bootstrapped switches and the sampler over full-scale inputs at vin_cm 1.0 V and prints the
+largest |VGS|, |VGD| or |VDS| against the larger of 1.95 V and vdd. Figures below are from
+`signoff sim signoff/rawtrack.toml stress --corner C` on the schematic cells.
+
+39. **XM9 of bootsw saw 2.026 V across drain and source at ss_cold** on the circuit as it stood
+    (design review D2 measured 2.02 V), at the turn-off edge; its steady value with the input at
+    1.25 V was 1.754 V. The nfet follower XM11 left mid at vdd - VT, so XM9 stood off vin + VT.
+    The first figures were 107.0 % (tt), 103.9 % (ss_cold), 97.6 % (ss_hot) and 111.4 % (ff_hot).
+    First attempt: mid held at vdd by a pfet gated by en_b (XM11 now a pfet, W 1). XM9's worst
+    fell to 1.917 V at ss_cold, but the row stayed at 107.5, 101.3, 97.9 and 111.7 %, now set by
+    M5 and M7: as en rises, pgate jumps 0.1 to 0.35 V above vdd while the switch gate is still at
+    0 V. Variants of this attempt that failed and were dropped: a 20 fF MIM on mid (it took boost
+    charge through XM9 at turn-on, and the bottom plate went to -0.42 V, 121 % at ff_hot); XM8 at
+    W 0.42, L 0.15 (bottom-plate undershoot at turn-on, 114 %); XM11 at W 0.42 (112 %). With the
+    default trapezoidal rule the phase lines rang 0.1 V above the supply at their edges, so the
+    bench integrates by Gear.
+40. **Second attempt: a dummy pfet on pgate gated by en_b**, to take back XM8's channel charge.
+    At W 0.5, 1 and 1.5 um (L 0.5) ff_hot read 107.7, 106.1 and 106.2 % and tt 102.3, 101.2 and
+    100.9 %. The dummy only conducts once en_b is well down, while XM8's channel couples en into
+    pgate from the start of the edge, so the kick was cut by half at best.
+41. **Third attempt, kept: XM8's gate through 20 kOhm** (R8, res_high_po, with XM14 pulling it
+    down at once at turn-off) so that XM8 turns off only after XM6 holds pgate, and a half-size
+    dummy pfet on mid (XM13, gate en, its well on mid) for XM11's channel charge at turn-off.
+    The row reads 98.7 % at tt, 97.0 % at ss_cold and 90.1 % at ss_hot, and body_reverse 94.5,
+    86.5 and 86.8 %, all met, with sfdr at 100.0 and 107.9 dB, settling at 145.4 and 136.8 ns and
+    held_gain_error within 0.233 mV at tt and ss_cold (commit 9a30e2b).
+    At ff_hot it reads 104.4 % (M2 gate to drain, 2.067 V at turn-off) and body_reverse 102.2 %
+    (mid 40 mV above vdd at the en_b edge). Variants that were worse and were dropped: XM14 at
+    W 1 (105.2 %), XM8 at W 2 (105.4 %) or L 0.15 (108.3 %), XM3 weaker or behind 20 kOhm
+    (111 to 112 % at tt and ss_cold, because the gate then cannot follow mid while XM5 still
+    ties it to the top plate). At ff_hot the bound is vdd itself. The constant-VGS switch holds
+    its gate about vdd above its input, M5 stands off vdd at rest, mid sits at vdd, and the
+    phase drivers' own outputs overshoot vdd by 30 mV at their edges (XM3 and XM10 gate to
+    source, 2.011 V), so each edge crosses the bound by 20 to 90 mV. The two rows stay in
+    signoff/pending with these figures.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
