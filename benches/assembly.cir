@@ -3,8 +3,8 @@
 
 * The sampler's vcmi comes from a copy of the bias's own vcmi buffer, whose loop the
 * probes below can open; the copy inside the bias then drives only the vbcm replica.
-Xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 bias
-Xvcmi iref vbp vcmi vcmi_cs vcmi_cs_in vdd 0 vcmibuf
+Xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 0 bias
+Xvcmi iref vbp vcmi vcmi_cs vcmi_cs_in vdd 0 0 vcmibuf
 Xswip vip bp_p p1d p1d_b vdd 0 bootsw
 Xswin vin bp_n p1d p1d_b vdd 0 bootsw
 Xswfp outp bp_p p2 p2_b vdd 0 bootsw

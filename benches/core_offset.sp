@@ -5,7 +5,7 @@
 .include $ROOT/build/netlist/bias.spice
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
 vcmo vcmo 0 0.8
 
 * hold-phase switch states

@@ -3,7 +3,7 @@
 .param betacm = 0.93
 vsup vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
 * the ADC's common-mode reference
 vcmo vcmo 0 0.8
 

@@ -17,7 +17,7 @@ ASSEMBLY = ROOT / "benches" / "assembly.cir"
 LIMIT = 10e-3
 PASSES = 6
 
-CLOCKED = ["Xphases phi1 phi2 vdd 0 rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd 0 phases",
+CLOCKED = ["Xphases phi1 phi2 vdd 0 rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b init vdd 0 0 phases",
            "Vphi1 phi1s 0 PULSE(0 {vdd} 0 1n 1n 449n 1u)",
            "Vphi2 phi2s 0 PULSE(0 {vdd} 475n 1n 1n 499n 1u)",
            "Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})",

@@ -11,10 +11,10 @@ Aseq_out [run_d init_d valid_d] [run init valid] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * clock phases; rst_n gates run inside, so the logic's outputs only act once it is out of reset
-Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss phases
+Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd phases
 
 * references from iref
-Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss bias
+Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd bias
 
 * input switches, closed in sampling
 Xswip vip bp_p p1d p1d_b vdd vss bootsw

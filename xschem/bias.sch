@@ -34,6 +34,15 @@ T {sink halves, the steered one
 diode-connected through the cascode} 3440 -160 0 0 0.25 0.25 {layer=8}
 T {input common-mode reference, loop closed here} 3760 -520 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/bias.py; this schematic is the source} -500 -1050 0 0 0.25 0.25 {layer=8}
+T {Power-down: each bias line is held at the rail that turns its devices off,
+so the OTA, CMFB, vbcm replica and vcmi buffer draw no current without a switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
+T {en, minimum size} 4300 -660 0 0 0.25 0.25 {layer=8}
+T {vbp and vbpc to vdd: OTA tail, sources and
+cascodes off; L 0.5 keeps the off leakage
+to nA against the 7.5 uA diodes} 4560 -450 0 0 0.25 0.25 {layer=8}
+T {iref to vss: the 10 uA reference flows here at about 20 mV and every
+mirror on iref, vbn (through R1) and the vcmi buffer, is off; vbnc and vbcm
+lose their sources with vbp high and are held at vss} 5040 -160 0 0 0.25 0.25 {layer=8}
 N -400 -800 4100 -800 {}
 N -400 0 4100 0 {}
 N 140 -300 160 -300 {}
@@ -135,6 +144,34 @@ N 3940 -300 3940 -260 {}
 N 3900 -260 3940 -260 {}
 N 3900 -300 3900 -260 {}
 N 4020 -380 4100 -380 {}
+N 4100 -800 5700 -800 {}
+N 4100 0 5700 0 {}
+N 4400 -590 4400 -800 {}
+N 4400 -210 4400 0 {}
+N 4400 -530 4400 -400 {}
+N 4400 -400 4400 -270 {}
+N 4360 -560 4340 -560 {}
+N 4340 -560 4340 -400 {}
+N 4340 -400 4340 -240 {}
+N 4340 -240 4360 -240 {}
+N 4300 -400 4340 -400 {}
+N 4400 -400 4460 -400 {}
+N 4640 -590 4640 -800 {}
+N 4640 -530 4640 -480 {}
+N 4600 -560 4580 -560 {}
+N 4880 -590 4880 -800 {}
+N 4880 -530 4880 -480 {}
+N 4840 -560 4820 -560 {}
+N 5120 -210 5120 0 {}
+N 5120 -270 5120 -320 {}
+N 5080 -240 5060 -240 {}
+N 5360 -210 5360 0 {}
+N 5360 -270 5360 -320 {}
+N 5320 -240 5300 -240 {}
+N 5600 -210 5600 0 {}
+N 5600 -270 5600 -320 {}
+N 5560 -240 5540 -240 {}
+N 3900 -460 3900 -520 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {opin.sym} 1140 -420 0 0 {name=p2 lab=vbp}
 C {opin.sym} 1720 -420 0 0 {name=p3 lab=vbpc}
@@ -471,3 +508,122 @@ C {lab_pin.sym} 2840 -140 0 0 {name=l23 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3740 -400 0 0 {name=l24 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 3740 -360 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 3920 -260 0 0 {name=l26 sig_type=std_logic lab=cs}
+C {sky130_fd_pr/pfet3_01v8.sym} 4380 -560 0 0 {name=M20
+L=0.15
+W=0.84
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 4380 -240 0 0 {name=M21
+L=0.15
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 4620 -560 0 0 {name=M22
+L=0.5
+W=2
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 4860 -560 0 0 {name=M23
+L=0.5
+W=1
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 5100 -240 0 0 {name=M24
+L=0.5
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 5340 -240 0 0 {name=M25
+L=0.5
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 5580 -240 0 0 {name=M26
+L=0.5
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4300 -400 0 0 {name=l27 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4460 -400 0 1 {name=l28 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4640 -480 0 1 {name=l29 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4580 -560 0 0 {name=l30 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4880 -480 0 1 {name=l31 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4820 -560 0 0 {name=l32 sig_type=std_logic lab=en}
+C {lab_pin.sym} 5120 -320 0 1 {name=l33 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 5060 -240 0 0 {name=l34 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5360 -320 0 1 {name=l35 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 5300 -240 0 0 {name=l36 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5600 -320 0 1 {name=l37 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 5540 -240 0 0 {name=l38 sig_type=std_logic lab=pd}
+C {ipin.sym} -400 -960 0 0 {name=p10 lab=pd}
+C {lab_pin.sym} 3900 -520 3 0 {name=l39 sig_type=std_logic lab=pd}

@@ -38,5 +38,8 @@ T {vdd} 55 114 0 1 0.2 0.2 {}
 B 5 77.5 137.5 82.5 142.5 {name=vss dir=inout}
 L 4 60 140 80 140 {}
 T {vss} 55 134 0 1 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=pd dir=in}
+L 4 -80 20 -60 20 {}
+T {pd} -55 14 0 0 0.2 0.2 {}
 T {@symname} -30 165 0 0 0.25 0.25 {}
 T {@name} -30 -40 0 0 0.25 0.25 {}

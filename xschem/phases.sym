@@ -59,5 +59,8 @@ T {vdd} 55 174 0 1 0.2 0.2 {}
 B 5 77.5 197.5 82.5 202.5 {name=vss dir=inout}
 L 4 60 200 80 200 {}
 T {vss} 55 194 0 1 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=pd dir=in}
+L 4 -80 100 -60 100 {}
+T {pd} -55 94 0 0 0.2 0.2 {}
 T {@symname} -30 225 0 0 0.25 0.25 {}
 T {@name} -30 -40 0 0 0.25 0.25 {}

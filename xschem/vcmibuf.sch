@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Input common-mode reference: pair replica under a tail replica, buffered} -200 -1040 0 0 0.6 0.6 {}
-T {like 100 kOhm units, tail headroom 2/9 vdd} 0 -820 0 0 0.25 0.25 {layer=8}
+T {like 100 kOhm units, tail headroom 2/9 vdd} 160 -800 0 0 0.25 0.25 {layer=8}
 T {lvt loads keep pair in saturation} 750 -610 0 0 0.25 0.25 {layer=8}
 T {error pair holds cs at rref; cs and cs_in are joined by the parent,
 so that a loop bench can open the loop between them.
@@ -19,8 +19,15 @@ T {tail replica, one tail finger} 1560 -630 0 0 0.25 0.25 {layer=8}
 T {pair replica diode, 15 nA/um} 1560 -450 0 0 0.25 0.25 {layer=8}
 T {five sink fingers, 37.5 uA} 1500 -130 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/vcmibuf.py; this schematic is the source} -200 -990 0 0 0.25 0.25 {layer=8}
-N -120 -760 1660 -760 {}
-N -120 0 1660 0 {}
+T {divider off and rref at vss in power-down, so the
+error pair is off too (1.78 uA); about 0.5 kOhm
+moves rref by 0.3 mV} 160 -780 0 0 0.25 0.25 {layer=8}
+T {follower off in power-down} 780 -290 0 0 0.25 0.25 {layer=8}
+T {vcmi held at vss, where the
+follower's turn-off would
+leave it floating below vss} 1740 -60 0 0 0.25 0.25 {layer=8}
+N -120 -840 1760 -840 {}
+N -120 0 1760 0 {}
 N 40 -80 80 -80 {}
 N 40 -160 80 -160 {}
 N 40 -240 80 -240 {}
@@ -31,7 +38,6 @@ N 40 -560 80 -560 {}
 N 40 -640 80 -640 {}
 N 40 -720 80 -720 {}
 N 100 -50 100 0 {}
-N 100 -760 100 -750 {}
 N 100 -130 100 -110 {}
 N 100 -210 100 -190 {}
 N 100 -290 100 -270 {}
@@ -49,8 +55,8 @@ N 40 -320 40 -240 {}
 N 40 -240 40 -160 {}
 N 40 -160 40 -80 {}
 N 40 -80 40 0 {}
-N 450 -760 450 -630 {}
-N 650 -760 650 -630 {}
+N 450 -840 450 -630 {}
+N 650 -840 650 -630 {}
 N 490 -600 550 -600 {}
 N 550 -600 610 -600 {}
 N 550 -600 550 -530 {}
@@ -76,8 +82,8 @@ N 880 -500 960 -500 {}
 N 960 -500 960 -300 {}
 N 960 -300 1060 -300 {}
 N 880 -500 880 -290 {}
-N 1100 -760 1100 -330 {}
-N 1400 -760 1400 -650 {}
+N 1100 -840 1100 -330 {}
+N 1400 -840 1400 -650 {}
 N 1340 -620 1360 -620 {}
 N 1400 -590 1400 -520 {}
 N 1400 -520 1400 -470 {}
@@ -94,6 +100,16 @@ N 1340 -120 1360 -120 {}
 N 1100 -270 1100 -200 {}
 N 1100 -200 1400 -200 {}
 N 1400 -200 1660 -200 {}
+N 100 -840 100 -820 {}
+N 100 -760 100 -750 {}
+N 60 -790 40 -790 {}
+N 760 -330 760 -500 {}
+N 760 -270 760 0 {}
+N 720 -300 700 -300 {}
+N 1660 -200 1720 -200 {}
+N 1720 -110 1720 -200 {}
+N 1720 -50 1720 0 {}
+N 1680 -80 1660 -80 {}
 C {ipin.sym} -100 -900 0 0 {name=p1 lab=iref}
 C {ipin.sym} -100 -880 0 0 {name=p2 lab=vbp}
 C {opin.sym} 1660 -200 0 0 {name=p3 lab=vcmi}
@@ -281,7 +297,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -120 -760 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 -840 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 100 -120 0 0 {name=l3 sig_type=std_logic lab=r1}
 C {lab_wire.sym} 100 -200 0 0 {name=l4 sig_type=std_logic lab=r2}
@@ -297,3 +313,52 @@ C {lab_pin.sym} 490 -240 0 0 {name=l13 sig_type=std_logic lab=iref}
 C {lab_wire.sym} 760 -500 0 0 {name=l14 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1340 -620 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1340 -120 0 0 {name=l16 sig_type=std_logic lab=iref}
+C {sky130_fd_pr/pfet3_01v8.sym} 80 -790 0 0 {name=M10
+L=0.5
+W=4
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 740 -300 0 0 {name=M11
+L=0.5
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 -80 0 0 {name=M12
+L=0.5
+W=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 40 -790 0 0 {name=l17 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 -300 0 0 {name=l18 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1660 -80 0 0 {name=l19 sig_type=std_logic lab=pd}
+C {ipin.sym} 200 -900 0 0 {name=p8 lab=pd}

@@ -29,5 +29,8 @@ B 5 -62.5 -82.5 -57.5 -77.5 {name=vdd dir=inout}
 L 4 -60 60 -60 80 {}
 T {vss} -54 55 1 1 0.2 0.2 {}
 B 5 -62.5 77.5 -57.5 82.5 {name=vss dir=inout}
+L 4 0 -80 0 -60 {}
+T {pd} 6 -55 1 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=pd dir=in}
 T {@symname} 105 65 0 0 0.25 0.25 {}
 T {@name} 105 -85 0 0 0.25 0.25 {}
