@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := bootsw sampler core bias phases
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow crossings clean
+.PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow crossings pd_budget clean
 
 all: netlist
 
@@ -90,6 +90,12 @@ crossings: venv extract
 	    signoff sim benches/crossings/$$config.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	    grep '^row' build/crossings/$$bench.$$corner.log; \
 	  done; \
+	done
+
+# the pd bench's supply current block by block at tt and ff_hot, clocks stopped and running, outside CI
+pd_budget: venv extract
+	@for corner in tt ff_hot; do \
+	  signoff sim benches/budget.toml pd_budget --corner $$corner --at clocks=0,1 -j 2 --out build/pd_budget/$$corner | grep '^pd_budget'; \
 	done
 
 clean:

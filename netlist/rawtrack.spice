@@ -10,10 +10,11 @@ Aseq_out [run_d init_d valid_d] [run init valid] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
-* clock phases; rst_n gates run inside, so the logic's outputs only act once it is out of reset
+* clock phases; rst_n gates run inside, so the logic's outputs only act once it is out of reset.
+* pd forces preset on and every switch phase off inside, whether or not the clocks run.
 Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd phases
 
-* references from iref
+* references from iref; pd grounds iref and holds every bias line at the rail that turns it off
 Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd bias
 
 * input switches, closed in sampling
