@@ -34,15 +34,14 @@ T {sink halves, the steered one
 diode-connected through the cascode} 3440 -160 0 0 0.25 0.25 {layer=8}
 T {input common-mode reference, loop closed here} 3760 -520 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/bias.py; this schematic is the source} -500 -1050 0 0 0.25 0.25 {layer=8}
-T {Power-down: each bias line is held at the rail that turns its devices off,
-so the OTA, CMFB, vbcm replica and vcmi buffer draw no current without a switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
+T {Power-down switches. Each bias line is held at the rail that turns its devices off,
+so the OTA, CMFB, vbcm replica and vcmi buffer need no switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
 T {en, minimum size} 4300 -660 0 0 0.25 0.25 {layer=8}
-T {vbp and vbpc to vdd: OTA tail, sources and
-cascodes off; L 0.5 keeps the off leakage
-to nA against the 7.5 uA diodes} 4560 -450 0 0 0.25 0.25 {layer=8}
-T {iref to vss: the 10 uA reference flows here at about 20 mV and every
-mirror on iref, vbn (through R1) and the vcmi buffer, is off; vbnc and vbcm
-lose their sources with vbp high and are held at vss} 5040 -160 0 0 0.25 0.25 {layer=8}
+T {vbp and vbpc to vdd. L 0.5 keeps the
+leakage in normal operation to nA
+against the 7.5 uA diodes} 4560 -450 0 0 0.25 0.25 {layer=8}
+T {iref to vss, the 10 uA reference at about 20 mV, which turns off every mirror
+on iref and vbn. vbnc and vbcm lose their sources with vbp at vdd and are held at vss} 4980 40 0 0 0.25 0.25 {layer=8}
 N -400 -800 4100 -800 {}
 N -400 0 4100 0 {}
 N 140 -300 160 -300 {}
