@@ -14,7 +14,8 @@ module seq #(
     // released as soon as the supply is up.
     parameter int SETTLE_PERIODS = 28,
     parameter int WAKE_INIT_PERIODS = 2,
-    // provisional, until the wake bench gives its worst figure
+    // The wake row's worst figure is 8.95 us from pd falling (ff_hot), 5 periods after run starts.
+    // We wait more than twice that from run.
     parameter int WAKE_SETTLE_PERIODS = 12
 ) (
     input  logic clk,
