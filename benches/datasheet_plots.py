@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of `signoff run signoff/rawtrack.toml` (make check):
-the held spectrum at tt, the step at each corner and the power-up common mode at each corner."""
+the held spectrum at tt, the step at each corner, and the output common mode at each corner after
+power-up and after a wake from power-down."""
 import sys
 from pathlib import Path
 
@@ -88,6 +89,26 @@ def powerup(runs, out):
     figure.savefig(out / "powerup_cm.png")
 
 
+def wake(runs, out):
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=90)
+    for corner in CORNERS:
+        samples = read_columns(folder(runs, "wake", f"{corner}_clocks_0_vcm_1.0") / "wake_samples.txt",
+                               ["instant", "cm", "ready", "valid_rise"])
+        ready = samples["ready"][0]
+        line, = axes.plot((samples["instant"] - ready) * 1e6, samples["cm"], ".-", lw=0.8,
+                          label=corner)
+        axes.axvline((samples["valid_rise"][0] - ready) * 1e6, color=line.get_color(), lw=0.8,
+                     ls=":")
+    axes.axvline(12, color="k", lw=0.8, ls="--")
+    axes.set_xlabel("time from pd falling (us)")
+    axes.set_ylabel("output common mode (V)")
+    axes.set_title("wake-up, vcm 1.0 V, clocks stopped in power-down: output common mode at the "
+                   "ADC instant, valid dotted, 12 us limit dashed", fontsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "wake_cm.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: datasheet_plots.py SIGNOFF_RUN_FOLDER OUTPUT_FOLDER")
@@ -95,6 +116,7 @@ def main():
     spectrum(runs, out)
     steps(runs, out)
     powerup(runs, out)
+    wake(runs, out)
 
 
 if __name__ == "__main__":
