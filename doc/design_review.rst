@@ -3,7 +3,9 @@ Design review table
 
 The plan was reviewed before any circuit existed (R1 to R10). A second reading of the plan added
 four cases (S1 to S4), the first cut was reviewed after it landed (C1 to C7), and the revised
-plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). Each row gives
+plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). The built
+specification was then reviewed (D1 to D4), and so was the plan for power-down, device stress and
+the remaining layouts (B1 to B5). Each row gives
 the failing case, its severity, the fix (or the reason there is none) and the test or run that
 covers it. "Pending" means the part the row needs is not built yet and the item stands in
 ``signoff/pending``.
@@ -147,3 +149,48 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - medium
      - the vcmi buffer is a cell of its own, and its loop is opened at a probe with both its sampling and its hold load
      - row pm_vcmi (vcmi bench) at every corner
+   * - D1
+     - the drawn core is 76,816 um2 for 7,136 um2 of gate area (9.3 %), and its wires and their coupling scale with it
+     - medium
+     - open: the core is to be compacted to at most 30,000 um2 with its matching kept when the remaining blocks are drawn
+     - not built yet: core.area_um2 and every row on the new extraction
+   * - D2
+     - ss_cold, input at 1.25 V: bootsw's XM9 stands off 2.026 V drain to source at the turn-off edge, and no check looks at device voltages
+     - high
+     - a stress bench over full-scale inputs at vin_cm 1.0 V, with a power-down entry and a wake-up, against the kit's 1.95 V or vdd; the switch changed as in B2
+     - rows device_stress, body_forward and body_reverse at every corner; met at tt and ss_cold, missed at ff_hot (and ss_hot in the wake-up) after three recorded attempts, in ``signoff/pending`` with their best figures (doc/failures.md, items 39 to 42)
+   * - D3
+     - four of the five analog blocks are schematics in every whole-circuit row, so the sampler's top-plate asymmetry and the switches' boosted-gate coupling never reach held_error
+     - high
+     - open: bootsw, sampler, bias and phases to be drawn, each with its own configuration and row
+     - not built yet: those rows, and every whole-circuit row on their extractions
+   * - D4
+     - ss_hot, vcm 0.9 V: the step keeps 40 uV at 250 ns, decaying with about 75 ns
+     - low
+     - none needed: the source is the common-mode loop recovering from the slewing excursion (unity gain at 1.7 MHz), converted to the differential output at 5.8 uV a mV at full scale; the differential loop gain shows no doublet
+     - doc/failures.md, item 38 (step and loop benches at ss_hot, vcm 0.9 V); row settling
+   * - B1
+     - every corner: synchroniser, a four-period init and the common mode's settling add to 10 to 11 us with the bias already on, and one shared valid count would cut the power-up wait
+     - high
+     - en rises with pd falling; seq takes pd like rst_n, presets for two periods after a wake and raises valid after a wake count of its own (12 periods), set from the wake bench's worst figure with a margin of more than two
+     - rows wake_settle, wake_valid, wake_first_sample and pd_valid_fall at every corner, vin_cm 0.8 and 1.0 V, clocks running or stopped in power-down; the logic bench's pd cases
+   * - B2
+     - ss_cold, vin 1.25 V: XM11 holds mid at vdd - VT, so XM9 stands off about vin + VT
+     - high
+     - mid held at vdd by a pfet gated by en_b; M8's gate through 20 kOhm with a fast pull-down and a dummy on mid, so that the pgate and mid kicks stay inside the bound at tt, ss_cold and ss_hot
+     - rows device_stress and body_reverse at every corner (open at ff_hot, as D2)
+   * - B3
+     - tt, power-down: the bench's 10 uA keeps the iref mirrors biased, and the vcmi divider draws 1.78 uA
+     - high
+     - iref grounded by a switch, a series switch at the top of the vcmi divider, the follower's gate and vcmi held at vss, the pd-gated devices 0.5 um long
+     - rows idd_pd_tt and idd_pd with the clocks running and stopped; fault_power_down (iref's switch left out) fails idd_pd; the block budget of ``make pd_budget``
+   * - B4
+     - the macro's tracks between sampler and core: 0.1 fF of clock coupling that differs between xp and xn costs about 30 uV of held error, and no block's extraction sees it
+     - high
+     - open: the routing rule for xp and xn and the rows on the whole macro's extraction come with the macro
+     - not built yet
+   * - B5
+     - pd with the clocks running: a grounded output would fight the preset switches, which tie the outputs to vcmref
+     - medium
+     - vcmref is the power-down output level, through the existing preset switches, which pd forces on asynchronously in the phase drivers while it forces p1, p1e, p1d and p2 off; no device is added on outp, outn, xp or xn
+     - rows out_pd and switches_pd with the clocks running and stopped

@@ -234,6 +234,37 @@ largest |VGS|, |VGD| or |VDS| against the larger of 1.95 V and vdd. Figures belo
     source, 2.011 V), so each edge crosses the bound by 20 to 90 mV. The two rows stay in
     signoff/pending with these figures.
 
+42. **In the wake-up at ss_hot an input switch stood off 2.00 V (102.6 %)** once the stress bench
+    was run across a power-down entry and a wake-up. In power-down the vcmi buffer is off and
+    vcmi is held at vss. After pd falls the top-plate switches stay on through init while the
+    input switches close only in phi1, and the buffer's recovery (0.61 V, down to 0.19 V, then
+    up to 0.79 V within 0.7 us) pulls the top plates with it. The bottom plate, floating between
+    two p1d pulses, is pumped from the input's 1.25 V to 1.98 V, above the 1.62 V supply, and the
+    off switch stands off 2.0 V gate to drain when the next p1d pulse starts. The asynchronous pd
+    entry in sampling also set the worst ff_hot figure, 105.5 % (M2 gate to drain, 2.089 V).
+    Not mended: the cure is in the phase drivers (the top-plate switches following the input
+    switches through init) or in a monotonic restart of the vcmi buffer, and both change blocks
+    whose timing rows are met. The row stays in signoff/pending with this case.
+
+## Power-down
+
+Figures from `signoff sim signoff/rawtrack.toml pd --corner C --at clocks=0,1` and
+`make pd_budget` on the schematic cells.
+
+43. **The vcmi buffer drew 0.57 uA in power-down at tt** with its divider switch at the bottom:
+    the divider floated up, rref sat at vdd, and the error pair conducted from its lvt loads into
+    the follower's gate pull-down. Turning the loads off only moved the current (0.28 uA through
+    the pair). Fix: the series switch is a pfet at the top of the divider, so rref falls to vss and
+    the pair is off; 8 nA at tt.
+44. **vcmi floated to -0.17 V at the pd entry** with only the follower's gate pulled down. Fix:
+    vcmi is held at vss by its own nfet in power-down.
+45. **idd_pd read 9.64 uA at ff_hot against 10 uA** with minimum-length gating devices in the phase
+    drivers: each NOR's pd-gated pfet leaked 0.32 uA. Fix: the pd- and en-gated devices are
+    0.5 um long, 8.68 uA (clocks stopped) and 8.78 uA (running).
+46. **The planted logic fault stopped applying** once the sequencer's count limits moved into the
+    wake and power-up selection. Fix: the patch was written again on the new sequencer; it still
+    fails the logic bench (19 failures).
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
