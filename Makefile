@@ -89,6 +89,7 @@ leakage:
 # each block's shortest bench once at every crossing corner, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := rawtrack:zero rawtrack:step rawtrack:loop rawtrack:vcmi rawtrack:powerup \
+	rawtrack:pd rawtrack:stress rawtrack:wake \
 	schematic:op schematic:gain schematic:switch
 crossings: venv extract
 	mkdir -p build/crossings

@@ -5,7 +5,8 @@ housekeeping SAR ADC of a power-management chip. It samples divided-down rail an
 voltages at 1 MS/s: up to 1.0 Vpp differential around a common mode of 0.8 to 1.0 V, driven
 through 1 kOhm per side, held at a 0.8 V output common mode into the ADC's 2 pF per side, from
 a 1.62 to 1.98 V supply over -40 to 125 C. The input-referred offset sigma is at most 0.8 mV
-with no trim.
+with no trim. A power-down input turns it off at once, with no clock, and a wake-up brings it
+back with valid raised after a count of its own.
 
 The amplifier is what sets it apart. A five-transistor OTA loses accuracy because its mirror
 devices see different drain voltages, so its systematic offset moves with the operating point.
@@ -18,16 +19,16 @@ and the random offset is sized term by term from the four-term offset expression
 ## Block diagram
 
 ```
-   phi1 phi2        rst_n          iref (10 uA into the pin)         vcmref (the ADC's 0.8 V)
-     |    |           |              |                                 |
-     |    |        +--v--+           |                                 |
-     |    +------->| seq |--> valid  |                                 |
-     |    |        +-----+           |                                 |
-     |    |   run, init |  rst_n     |                                 |
-  +--v----v-------------v---v--+  +--v----------+                      |
-  |          phases            |  |    bias     |--> vbp vbpc vbn vbnc |
-  +----------------------------+  | vbcm replica|--> vbcm              |
-   p1e p1d p1 p2 preset           | vcmibuf     |--> vcmi              |
+   phi1 phi2     rst_n  pd       iref (10 uA into the pin)           vcmref (the ADC's 0.8 V)
+     |    |        |    |          |                                   |
+     |    |      +-v----v+         |                                   |
+     |    +----->|  seq  |--> valid|                                   |
+     |    |      +-------+         |                                   |
+     |    |   run, init |  rst_n   |   pd                              |
+  +--v----v-------------v---v--+  +v---v--------+                      |
+  |       phases (pd: preset)  |  |  bias (pd:  |--> vbp vbpc vbn vbnc |
+  +----------------------------+  |  all off)   |--> vbcm              |
+   p1e p1d p1 p2 preset           |  vcmibuf    |--> vcmi              |
                                   +-------------+                      |
   positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
                                                                        v
@@ -37,7 +38,6 @@ and the random offset is sized term by term from the four-term offset expression
                                                           +--[p1e]-- vcmi      outp --[p1]-- outn
                                                                                outp --|| 2 pF ||-- outn (hold load)
 ```
-
 In sampling (p1) the bootstrapped input switches connect vip and vin to the bottom plates of
 the sampling capacitors Cs, whose top plates (the OTA inputs xp and xn) are tied to vcmi; the OTA
 outputs are shorted and the CMFB refreshes. At the end of sampling p1e opens the top-plate
@@ -55,14 +55,14 @@ balances the OTA with its outputs at 0.8 V and the init preset lands where the l
 
 | block | source | ports |
 |---|---|---|
-| rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n iref vcmref valid vdd vss |
+| rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n pd iref vcmref valid vdd vss |
 | bootsw (x4) | xschem/bootsw.sch | in out en en_b vdd vss |
 | sampler | xschem/sampler.sch | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
 | core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
-| bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss |
-| phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss |
+| bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd |
+| phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd |
 | seq | rtl/seq.sv (synthesised by flow/) | clk (phi2) rst_n pd run init valid |
-| model | model/rawtrack_sh.sv | real vip vin, phi1 phi2, real outp outn |
+| model | model/rawtrack_sh.sv | real vip vin, phi1 phi2 pd, real outp outn |
 
 The start-up sequence comes from seq (rtl/seq.sv), whose flops all run on the falling edge of
 phi2, so run, init and valid only change in the 25 ns gap before phi1 rises. rst_n is asserted
@@ -70,10 +70,8 @@ asynchronously and released through a two-flop synchroniser, and any illegal sta
 reset. After the release, init holds the CMFB preset (outputs shorted, Cc charged to vcmref -
 vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is more
 than twice the worst power-up figure measured with the sequencer in (12.96 us from the supply at
-ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up. pd clears
-seq as rst_n does and is released through the same synchroniser (see Sequencer logic and flow).
-In the whole-circuit benches seq runs in Icarus
-inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
+ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up.
+In the whole-circuit benches seq runs in Icarus inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
 rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low.
 Through reset and init they keep the outputs shorted and p2 low but still open the input
 switches once a period, so the switches' boost capacitors are charged before the first sample,
@@ -91,6 +89,60 @@ simulated netlists from it. Net labels join only the clocks, bias lines and supp
 node is a wire, named once on the wire where a bench or the layout refers to it. The drawings
 replaced device lists that a script typed out as unwired grids, and doc/schematics.md records how
 each redrawn cell was compared with the netlist it replaced.
+
+## Power-down and wake-up
+
+pd is active high and asynchronous to the clocks, which may stop while it is high and restart at
+any time. It acts at once and needs no clock:
+
+- In the bias cell an inverter makes en = not pd. pd grounds the iref net itself, so the bench's
+  10 uA goes straight to vss and every mirror on that net is off, and pulls vbp and vbpc to vdd
+  and vbnc and vbcm to vss, which turns off the OTA, the CMFB and the vbcm replica without a
+  device in the drawn core. A series pfet at the top of the vcmi buffer's divider opens it, and
+  the follower's gate and vcmi are held at vss.
+- In the phase drivers pd opens the run latch with run forced low and forces p1, p1e, p1d and p2
+  off, whether or not the clocks run. preset turns on, so outp and outn rest at vcmref through the
+  existing preset switches and cmfb at vbcm. No device was added on outp, outn, xp or xn.
+- seq clears its state as rst_n does, so valid falls within a gate delay. The bootstrapped
+  switches rest in their off state, boost capacitors charged to vdd and gates low.
+
+When pd falls, en rises with it and the bias restarts while the synchroniser releases seq on
+the next two falling edges of phi2. A release is a wake if valid had risen since rst_n was last
+asserted: init then presets the CMFB for two periods, run starts, and valid rises twelve periods
+later. Any other release, including a power-up with pd high, takes the power-up counts (four and
+28). The wake budget at ff_hot, the slowest corner, from pd falling:
+
+| period after pd falls | what happens | output common mode at the ADC instant |
+|---|---|---|
+| 1 | bias restarts; synchroniser, first flop | 0.825 V (preset on, the OTA restarting) |
+| 2 | synchroniser, second flop; seq released at its end | 0.791 V |
+| 3, 4 | init (CMFB preset), outputs shorted, input switches refresh their boost capacitors | 0.801, 0.802 V |
+| 5 to 9 | run; the CMFB brings the common mode in | 0.818 to 0.800 V (vcm 0.8 V) |
+| 9 | within 2 mV of its final value, 8.95 us after pd falls | |
+| 16 | valid rises, 15.98 us after pd falls | |
+
+The wake count is more than twice the worst settling after run starts (five periods), and
+doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.018 uA at tt
+and 6.9 uA at ff_hot in the transistor run, plus the sequencer's leakage from its Liberty
+(0.24 nA at tt, 0.59 uA at ff, 100 C, 1.95 V); doc/datasheet.md gives the budget block by block.
+
+## Device stress
+
+The bootstrapped nodes reach vin + vdd, about 3.2 V at ff_hot with the input at 1.25 V. The kit
+documents its 1.8 V MOS models as valid for |VDS| and |VGS| up to 1.95 V and VBS from +0.3 to
+-1.95 V (SkyWater PDK documentation, Device Details, 1.8V NMOS FET), and the supply reaches
+1.98 V, so the bound at a corner is the larger of 1.95 V and its vdd. The stress bench
+(benches/stress.sp) saves every terminal of every MOS in the four bootstrapped switches and the
+sampler over a full-scale input at vin_cm 1.0 V, a power-down entry in sampling and a wake-up,
+and benches/stress.py reads the device list from the netlists and prints the largest |VGS|,
+|VGD| or |VDS| against that bound, and the body bias. bootsw holds mid, the source of the cascode
+XM9 on the boosted gate, at vdd with a pfet gated by en_b; M8 turns off behind 20 kOhm at turn-on
+so that M6 holds pgate while M8's channel charge leaves; and a dummy on mid takes back the mid
+pfet's charge at turn-off. The rows are met at tt and ss_cold. At ff_hot the bound is vdd
+itself, which the switch holds across several devices by design, and each edge kicks them 20 to
+110 mV past it; at ss_hot a bottom plate floats up to 1.98 V in the wake-up. Both stay open in
+signoff/pending with their figures after three recorded attempts (doc/failures.md, items 39 to
+42).
 
 ## Layout
 
@@ -153,8 +205,9 @@ rst_n or an illegal state. A release of pd with the flag set is a wake. init the
 preset for two periods (WAKE_INIT_PERIODS) and valid rises twelve periods after run
 (WAKE_SETTLE_PERIODS). Every other release takes the power-up counts. A power-up with pd high
 therefore waits the full 28 periods whether pd is released before or after rst_n, because seq
-cannot tell how long the supply has been up. The wake count of 12 periods is provisional until
-the wake bench gives its worst figure.
+cannot tell how long the supply has been up. The wake count is set from the wake bench's worst
+figure (8.95 us from pd falling at ff_hot, five periods after run starts), with a margin of more
+than two.
 
 `make leakage` sums the routed sequencer's leakage from the kit's Liberty at tt and at ff, 100 C,
 1.95 V, the nearest file to ff_hot (the kit has none at 125 C).
