@@ -102,8 +102,8 @@ def wake(runs, out):
     axes.axvline(12, color="k", lw=0.8, ls="--")
     axes.set_xlabel("time from pd falling (us)")
     axes.set_ylabel("output common mode (V)")
-    axes.set_title("wake-up, vcm 1.0 V, clocks stopped in power-down: output common mode at the "
-                   "ADC instant, valid dotted, 12 us limit dashed", fontsize=8)
+    axes.set_title("wake-up at vcm 1.0 V, clocks stopped in power-down: output common mode at the\n"
+                   "ADC instant; valid rises at the dotted line, the 12 us limit is dashed", fontsize=8)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "wake_cm.png")

@@ -177,8 +177,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - B2
      - ss_cold, vin 1.25 V: XM11 holds mid at vdd - VT, so XM9 stands off about vin + VT
      - high
-     - mid held at vdd by a pfet gated by en_b; M8's gate through 20 kOhm with a fast pull-down and a dummy on mid, so that the pgate and mid kicks stay inside the bound at tt, ss_cold and ss_hot
-     - rows device_stress and body_reverse at every corner (open at ff_hot, as D2)
+     - mid held at vdd by a pfet gated by en_b; M8's gate through 20 kOhm with a fast pull-down and a dummy on mid, so that the pgate and mid kicks stay inside the bound at tt, ss_cold and ss_hot (ss_hot's miss is the floating bottom plate in the wake-up, D2)
+     - rows device_stress and body_reverse at every corner (open at ff_hot, as D2; CI on 15af421: device_stress 106.2 % at ff_hot and 102.7 % at ss_hot, body_reverse 102.4 % at ff_hot)
    * - B3
      - tt, power-down: the bench's 10 uA keeps the iref mirrors biased, and the vcmi divider draws 1.78 uA
      - high

@@ -110,20 +110,21 @@ When pd falls, en rises with it and the bias restarts while the synchroniser rel
 the next two falling edges of phi2. A release is a wake if valid had risen since rst_n was last
 asserted: init then presets the CMFB for two periods, run starts, and valid rises twelve periods
 later. Any other release, including a power-up with pd high, takes the power-up counts (four and
-28). The wake budget at ff_hot, the slowest corner, from pd falling:
+28). The wake budget at ff_hot, the slowest corner, from pd falling (the wake bench in the CI run
+on 15af421, vcm 0.8 V, clocks stopped in power-down):
 
 | period after pd falls | what happens | output common mode at the ADC instant |
 |---|---|---|
 | 1 | bias restarts; synchroniser, first flop | 0.825 V (preset on, the OTA restarting) |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
-| 3, 4 | init (CMFB preset), outputs shorted, input switches refresh their boost capacitors | 0.801, 0.802 V |
+| 3, 4 | init (CMFB preset), outputs shorted, input switches refresh their boost capacitors | 0.801, 0.801 V |
 | 5 to 9 | run; the CMFB brings the common mode in | 0.818 to 0.800 V (vcm 0.8 V) |
 | 9 | within 2 mV of its final value, 8.95 us after pd falls | |
 | 16 | valid rises, 15.98 us after pd falls | |
 
 The wake count is more than twice the worst settling after run starts (five periods), and
-doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.018 uA at tt
-and 6.9 uA at ff_hot in the transistor run, plus the sequencer's leakage from its Liberty
+doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.016 uA at tt
+and 6.92 uA at ff_hot in the transistor run (CI on 15af421, clocks running), plus the sequencer's leakage from its Liberty
 (0.24 nA at tt, 0.59 uA at ff, 100 C, 1.95 V); doc/datasheet.md gives the budget block by block.
 
 ## Device stress
@@ -139,8 +140,8 @@ and benches/stress.py reads the device list from the netlists and prints the lar
 XM9 on the boosted gate, at vdd with a pfet gated by en_b; M8 turns off behind 20 kOhm at turn-on
 so that M6 holds pgate while M8's channel charge leaves; and a dummy on mid takes back the mid
 pfet's charge at turn-off. The rows are met at tt and ss_cold. At ff_hot the bound is vdd
-itself, which the switch holds across several devices by design, and each edge kicks them 20 to
-110 mV past it; at ss_hot a bottom plate floats up to 1.98 V in the wake-up. Both stay open in
+itself, which the switch holds across several devices by design, and each edge kicks them past
+it, by up to 122 mV; at ss_hot a bottom plate floats up to 1.98 V in the wake-up. Both stay open in
 signoff/pending with their figures after three recorded attempts (doc/failures.md, items 39 to
 42).
 
@@ -219,69 +220,91 @@ than two.
 
 ## Results
 
-Every figure below was printed by the `.ci/run` of 2026-12-25 on commit f216392, in a clean
-clone with an empty HOME on this 8-core machine, which took 9 min 40 s of wall time (52 min of
-CPU) against the 30 minutes aimed at. The same run on commit 069a6fe, after changes to the
-documentation only, printed identical figures in 9 min 50 s. The specification's rows (signoff/rawtrack.toml) simulate
+Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 15af421, in a clean
+clone with an empty HOME on this 8-core machine, which took 21 min 3 s of wall time (132 min of
+CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
 the whole circuit with the drawn core from its C-only extraction, merged as described above,
 every other block from its schematic and the sequencer in Icarus. "Schematic" marks the design
 rows of signoff/schematic.toml, "rc" the core's own configuration, whose extraction includes
 wiring resistance, and "model" the real-number model. doc/datasheet.md gives every figure with
-its corners, the model's parameters, the noise by phase and the offset budget.
+its corners, the model's parameters, the noise by phase, the offset budget and the power-down
+budget.
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.608 mV | tt only | extracted core | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.5 uV | -20.0 uV, ff_hot, vcm 1.0 V | extracted core | met |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 144.5 ns | 151.3 ns, ss_hot | extracted core | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 107.3 dB | 92.3 dB, ss_cold | extracted core | met |
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.600 mV | tt only | extracted core | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.3 uV | -19.9 uV, ff_hot, vcm 1.0 V | extracted core | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 144.7 ns | 153.7 ns, ss_hot | extracted core | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 105.1 dB | 94.8 dB, ss_hot | extracted core | met |
 | phase margin, differential hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core | met |
-| phase margin, common-mode loop | >= 60 deg | 88.5 deg | 87.3 deg, ss_cold | extracted core | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0002 mV, ff_hot | extracted core | met |
-| supply current, tt, 1 MS/s | <= 400 uA | 209.4 uA | tt only | extracted core | met |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 11.96 us at every corner | extracted core | met |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0065 mV | 0.0183 mV, ff_hot | model, extracted core | met |
+| phase margin, common-mode loop | >= 60 deg | 88.4 deg | 87.0 deg, ss_cold | extracted core | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted core | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 209.5 uA | tt only | extracted core | met |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted core | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0061 mV | 0.0104 mV, ff_hot | model, extracted core | met |
 | logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
-| worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.493 ns slow, 0.237 ns fast (hold) | ORFS | met |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | 110.5 dB | 97.7 dB, ff_hot | model | met |
+| worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.492 ns slow, 0.233 ns fast (hold) | ORFS | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 113.7 dB | 96.6 dB, ff_hot | model | met |
 | stretch: sampled noise, estimate from .noise | < 120 uV | 89.4 uV | 108.5 uV, ff_hot | extracted core | met |
 
 The project's own rows, at every corner:
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | 0.165 mV | 0.239 mV, ss_cold, vcm 0.8 V | extracted core | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 167.5 ns; 84.5 dB; 75.8 and 86.4 deg; 12.96 us | extracted core | met |
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.172 to 0.153 mV | -0.194 mV, ff_hot, vcm 0.9 V | extracted core | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 168.1 ns; 93.5 dB; 75.8 and 86.3 deg; 12.96 us | extracted core | met |
 | output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core | met |
-| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.801 to 0.809 V | 0.814 V, ff_hot, vcm 1.0 V | extracted core | met |
-| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.802 to 0.809 V | tt only | extracted core | met |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.2 deg | 68.7 deg, ss_cold | extracted core | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.813 V, ff_hot, vcm 1.0 V | extracted core | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.810 V | tt only | extracted core | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.1 deg | 68.6 deg, ss_cold | extracted core | met |
 | model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model, extracted core | met |
+| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 99.3 % | 106.2 %, ff_hot; 102.7 %, ss_hot | extracted core | **missed** (pending) |
+| forward body bias, same devices and run | <= 300 mV | 201.6 mV | 204.1 mV, ff_hot | extracted core | met |
+| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 96.1 % | 102.4 %, ff_hot | extracted core | **missed** (pending) |
+| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.016 uA | tt only | extracted core | met |
+| power-down supply current, every corner | <= 10 uA | 0.016 uA | 6.92 uA, ff_hot, clocks running | extracted core | met |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted core | met |
+| vdd minus the iref pin in power-down | >= 0 mV | 1776 mV | 1579 mV, ss_hot | extracted core | met |
+| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.391 mV | 0.578 mV, ss_cold | extracted core | met |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.85 ns | 2.85 ns, tt | extracted core | met |
+| wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted core | met |
+| wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, clocks stopped, vcm 0.8 V | extracted core | met |
+| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.173 to -0.153 mV | -0.212 mV, ff_hot, vcm 1.0 V | extracted core | met |
 | core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
 | OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
 | OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
 | OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 288.8 Ohm, ss_hot | schematic | met |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 285.8 Ohm, ss_hot | schematic | met |
 | output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
 | init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
 
-All three configurations signed off in that run (SIGNOFF PASS). The drawn core passes DRC
-(KLayout and Magic) and LVS, and its area is 76,816 um2. The four planted faults were caught:
-a copied guard-ring line that ties the right PMOS cascode's well to the left cascode's source
-fails LVS (signoff/core.toml); a vbcm replica sink drawn as a whole sink half moves the output
-common mode out of output_cm_hold; a top-plate switch drawn 10 um wide instead of 1 um moves the
-held output at zero input (the model's offset) out of held_error; and a preset count one period
-long fails the logic bench (all three in signoff/rawtrack.toml). The offset budget, term by term from the op bench at tt on the schematic, is 0.415 mV for the
-pair, 0.326 mV for the sinks, 0.239 mV for the sources and an estimated 0.109 mV for the
-current-factor terms (the kit models none, so 1 %·um is assumed), 0.590 mV in all; the 30
-fixed-seed samples give 0.608 mV, and 300 samples from `make montecarlo` outside CI give
-0.602 mV (doc/datasheet.md, Offset budget). doc/demo.png shows
-the sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held
-samples follow the input.
+core and schematic signed off in that run (SIGNOFF PASS). rawtrack ended SIGNOFF OPEN: 35 of its
+37 rows were met, and the two missed, device_stress (tt 99.3 %, ss_cold 96.7 %, ss_hot 102.7 %,
+ff_hot 106.2 %) and body_reverse (tt 96.1 %, ss_cold 91.0 %, ss_hot 87.3 %, ff_hot 102.4 %), are
+the rows on signoff/pending, after three recorded attempts (doc/failures.md, items 39 to 42; the
+Device stress section above says why). The drawn core passes DRC (KLayout and Magic) and LVS,
+and its area is 76,816 um2. The five planted faults were caught: a copied guard-ring line that
+ties the right PMOS cascode's well to the left cascode's source fails LVS (signoff/core.toml); a
+vbcm replica sink drawn as a whole sink half moves the output common mode out of output_cm_hold;
+a top-plate switch drawn 10 um wide instead of 1 um moves the held output at zero input (the
+model's offset) out of held_error; a preset count one period long fails the logic bench; and the
+switch that grounds iref in power-down left out of the bias draws about 115 uA at tt in
+power-down and fails idd_pd (the last four in signoff/rawtrack.toml). The offset budget, term
+by term from the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the
+sinks, 0.239 mV for the sources and an estimated 0.109 mV for the current-factor terms (the kit
+models none, so 1 %·um is assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.600 mV,
+and 300 samples from `make montecarlo` outside CI gave 0.587 mV on the circuit of e22c623,
+before the phase drivers' hvt change (doc/datasheet.md, Offset budget). doc/demo.png shows the sfdr bench's run at tt from that CI run,
+plotted as `make demo` plots its own: the held samples follow the input.
 
 Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
-specification's ranges; every row was met there (doc/failures.md, Crossings).
+specification's ranges (doc/failures.md, Crossings). The rows built before power-down were met
+at every crossing on commit f216392. On the circuit of 15af421 the pd and wake benches met
+every row at every crossing (idd_pd at most 6.92 uA, wake_settle at most 8.95 us), and the stress
+bench met device_stress only at ff_hot_low (99.19 %; 106.99 % at ss_cold_high the worst) and
+body_reverse at ff_hot_low and ss_hot_rclow (104.39 % at ff_cold the worst), the same misses as at
+the sign-off corners.
 
 ## Commands
 
@@ -293,6 +316,7 @@ make model      # the model alone at its typical parameters: build/model_spectru
 make logic      # the sequencer's testbench around the model and its reset test, in Icarus
 make flow       # the sequencer through the stock ORFS flow, build/flow
 make leakage    # the routed sequencer's leakage from the kit's Liberty, after make flow
+make pd_budget  # the power-down supply current block by block at tt and ff_hot, outside CI
 make plots      # the datasheet's plots, from the run folders that `make check` leaves
 make montecarlo # the offset bench over 300 fixed-seed mismatch samples at tt, outside CI
 make crossings  # each block's shortest bench at the crossing corners, outside CI

@@ -245,6 +245,10 @@ largest |VGS|, |VGD| or |VDS| against the larger of 1.95 V and vdd. Figures belo
     Not mended: the cure is in the phase drivers (the top-plate switches following the input
     switches through init) or in a monotonic restart of the vcmi buffer, and both change blocks
     whose timing rows are met. The row stays in signoff/pending with this case.
+    After the hvt pfets went into the phase drivers' p1d and p2 output pairs (item 45), the CI
+    run on 15af421 reads 106.2 % at ff_hot, at an ordinary turn-off of an input switch (xswin's
+    M2 gate to drain, 2.102 V at 8.45 us), 0.7 points above the figure before the change, and
+    102.7 % at ss_hot in the wake-up (xswip's M1, 2.003 V at 11.0 us).
 
 ## Power-down
 
@@ -260,7 +264,11 @@ Figures from `signoff sim signoff/rawtrack.toml pd --corner C --at clocks=0,1` a
     vcmi is held at vss by its own nfet in power-down.
 45. **idd_pd read 9.64 uA at ff_hot against 10 uA** with minimum-length gating devices in the phase
     drivers: each NOR's pd-gated pfet leaked 0.32 uA. Fix: the pd- and en-gated devices are
-    0.5 um long, 8.68 uA (clocks stopped) and 8.78 uA (running).
+    0.5 um long, 8.68 uA (clocks stopped) and 8.78 uA (running). The CI run on e22c623, with the
+    stress bench's bootsw and the wake work in, read 9.60 uA at ff_hot, 0.4 uA from the limit.
+    Second fix: the pfets of the p1d and p2 output pairs, whose leakage dominated the phase
+    drivers' term, are pfet_01v8_hvt (about a tenth of the off-current); the CI run on 15af421
+    reads 6.92 uA (clocks running), with every row met that was met before.
 46. **The planted logic fault stopped applying** once the sequencer's count limits moved into the
     wake and power-up selection. Fix: the patch was written again on the new sequencer; it still
     fails the logic bench (19 failures).
@@ -310,3 +318,23 @@ corner under build/crossings). Every row was met at every crossing; the worst of
 | ota_gain_centre, ota_gain_edge | 78.5 dB, 72.9 dB | ff_hot_low; ss_hot_rclow |
 | switch_ron | 294 Ohm | ss_hot_rclow |
 | cm_switch_ron, init_switch_ron | 13.6 kOhm, 2.97 kOhm | ss_hot_rclow |
+
+The pd, stress and wake benches, added with power-down, ran at the same five crossings on the
+circuit of commit 15af421 (run in the clean clone of that commit's CI run, outside CI, one run
+folder a bench and crossing under build/crossings). The pd and wake rows were met at every
+crossing; device_stress was met only at ff_hot_low and body_reverse at ff_hot_low and
+ss_hot_rclow. The misses are those of the sign-off corners (signoff/pending) and have the same
+causes: with vdd at 1.98 V the bound is vdd, and the bootstrapped switch's edges kick its
+devices past it; at 1.62 V and 125 C the floating bottom plate of the wake-up (item 42) does.
+
+| row | worst | where |
+|---|---|---|
+| idd_pd | 6.92 uA | ff_hot_rchigh, clocks running (3.64 uA at ff_hot_low) |
+| out_pd, switches_pd | 0.011 mV, 0.471 mV | ss_hot_rclow; ff_hot_rchigh |
+| iref_pd | 1,579 mV | ss_hot_rclow |
+| pd_valid_fall | 2.73 ns | ff_hot_low |
+| wake_settle, wake_valid | 8.95 us, 7.02 us | ff_cold and ff_hot_rchigh |
+| wake_first_sample | -0.225 mV | ff_hot_low, clocks running, vcm 1.0 V |
+| device_stress | **106.99 %, missed** | ss_cold_high, xswip's M2 gate to drain 2.118 V at an input turn-off edge; ff_hot_rchigh 106.74 %, ff_cold 105.03 % (M14 at pd falling), ss_hot_rclow 103.95 % (M1 in the wake-up); met at ff_hot_low, 99.19 % |
+| body_forward | 203.6 mV | ss_cold_high |
+| body_reverse | **104.39 %, missed** | ff_cold, XM9 of xswfp; ss_cold_high 104.34 %, ff_hot_rchigh 102.32 %; met at ss_hot_rclow and ff_hot_low |
