@@ -158,7 +158,7 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - ss_cold, input at 1.25 V: bootsw's XM9 stands off 2.026 V drain to source at the turn-off edge, and no check looks at device voltages
      - high
      - a stress bench over full-scale inputs at vin_cm 1.0 V, with a power-down entry and a wake-up, against the kit's 1.95 V or vdd; the switch changed as in B2
-     - rows device_stress, body_forward and body_reverse at every corner; met at tt and ss_cold, missed at ff_hot (and ss_hot in the wake-up) after three recorded attempts, in ``signoff/pending`` with their best figures (doc/failures.md, items 39 to 42)
+     - rows device_stress, body_forward and body_reverse at every corner; met at tt and ss_cold, missed at ff_hot (and ss_hot in the wake-up) after three recorded attempts, in ``signoff/pending`` with their best figures (doc/failures.md, items 39 to 42 and 47)
    * - D3
      - four of the five analog blocks are schematics in every whole-circuit row, so the sampler's top-plate asymmetry and the switches' boosted-gate coupling never reach held_error
      - high

@@ -143,7 +143,7 @@ pfet's charge at turn-off. The rows are met at tt and ss_cold. At ff_hot the bou
 itself, which the switch holds across several devices by design, and each edge kicks them past
 it, by up to 122 mV; at ss_hot a bottom plate floats up to 1.98 V in the wake-up. Both stay open in
 signoff/pending with their figures after three recorded attempts (doc/failures.md, items 39 to
-42).
+42; item 47 is an attempt at the wake-up case, reverted).
 
 ## Layout
 
@@ -282,7 +282,7 @@ The project's own rows, at every corner:
 core and schematic signed off in that run (SIGNOFF PASS). rawtrack ended SIGNOFF OPEN: 35 of its
 37 rows were met, and the two missed, device_stress (tt 99.3 %, ss_cold 96.7 %, ss_hot 102.7 %,
 ff_hot 106.2 %) and body_reverse (tt 96.1 %, ss_cold 91.0 %, ss_hot 87.3 %, ff_hot 102.4 %), are
-the rows on signoff/pending, after three recorded attempts (doc/failures.md, items 39 to 42; the
+the rows on signoff/pending, after three recorded attempts (doc/failures.md, items 39 to 42 and 47; the
 Device stress section above says why). The drawn core passes DRC (KLayout and Magic) and LVS,
 and its area is 76,816 um2. The five planted faults were caught: a copied guard-ring line that
 ties the right PMOS cascode's well to the left cascode's source fails LVS (signoff/core.toml); a

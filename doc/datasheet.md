@@ -290,7 +290,7 @@ benches/stress.py prints the worst device and its share of the bound.
 | ff_hot | 1.98 V | **106.2 %** | 204.1 mV | **102.4 %** |
 
 Two rows are missed and stay open in signoff/pending after three recorded attempts
-(doc/failures.md, items 39 to 42). At ff_hot the bound is vdd itself, which bootsw holds across
+(doc/failures.md, items 39 to 42 and 47). At ff_hot the bound is vdd itself, which bootsw holds across
 M5, M2 and M7 at rest or at turn-off by design, and each clock edge kicks those nodes past it,
 by up to 122 mV (xswin's M2, gate to drain, 2.102 V at an input switch's turn-off); mid sits at vdd, so XM9's reverse body bias
 is the bound itself and the en_b edge takes it over. At ss_hot, in the wake-up, a bottom plate

@@ -272,6 +272,21 @@ Figures from `signoff sim signoff/rawtrack.toml pd --corner C --at clocks=0,1` a
 46. **The planted logic fault stopped applying** once the sequencer's count limits moved into the
     wake and power-up selection. Fix: the patch was written again on the new sequencer; it still
     fails the logic bench (19 failures).
+47. **An attempt at the wake-up case of item 42, not kept.** The top-plate switches' request was
+    taken from the p1d request (phi1 and not p2, whether or not run) instead of the sampling
+    request, so that through reset, init and a wake the top plates close only with the bottom
+    plates and float with them in phi2 (in run the two requests are the same signal). Run from
+    the working tree after commit c01137a, stress bench at each corner: ss_hot fell from 102.7 to
+    90.7 %, but tt rose from 99.3 to 105.5 % and ss_cold from 96.7 to 99.95 % (ff_hot 106.2 %,
+    unchanged). With the top plates floating in phi2 the OTA's restart pulls them up (at tt xp
+    went from 0.18 V at 10.5 us to 0.86 V at 10.99 us, vcmi still at 0.70 V), the bottom plate
+    follows to 1.85 V, and the input switch stands off 2.058 V gate to drain when the next p1d
+    pulse starts at 11.0 us. Both versions fail for one reason: a refresh of the bottom plates
+    that ends before vcmi and the OTA have restarted is pumped by the rest of the restart. The
+    change was reverted. The cure left is to hold the input switches' refresh until seq releases
+    after a wake (one to two periods after pd falls, against 0.7 us for vcmi to recover at
+    ss_hot), which moves the meaning of seq's init and the phase drivers' p1d request and so
+    every timing row; it was not made in this issue.
 
 ## Crossings
 
