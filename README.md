@@ -294,8 +294,8 @@ power-down and fails idd_pd (the last four in signoff/rawtrack.toml). The offset
 by term from the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the
 sinks, 0.239 mV for the sources and an estimated 0.109 mV for the current-factor terms (the kit
 models none, so 1 %·um is assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.600 mV,
-and 300 samples from `make montecarlo` outside CI gave 0.587 mV on the circuit of e22c623,
-before the phase drivers' hvt change (doc/datasheet.md, Offset budget). doc/demo.png shows the sfdr bench's run at tt from that CI run,
+and 300 samples from `make montecarlo` outside CI, on commit 15af421, give 0.623 mV
+(doc/datasheet.md, Offset budget). doc/demo.png shows the sfdr bench's run at tt from that CI run,
 plotted as `make demo` plots its own: the held samples follow the input.
 
 Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
