@@ -282,15 +282,15 @@ The project's own rows, at every corner:
 core and schematic signed off in that run (SIGNOFF PASS). rawtrack ended SIGNOFF OPEN: 35 of its
 37 rows were met, and the two missed, device_stress (tt 99.3 %, ss_cold 96.7 %, ss_hot 102.7 %,
 ff_hot 106.2 %) and body_reverse (tt 96.1 %, ss_cold 91.0 %, ss_hot 87.3 %, ff_hot 102.4 %), are
-the rows on signoff/pending, after three recorded attempts (doc/failures.md, items 39 to 42 and 47; the
-Device stress section above says why). The drawn core passes DRC (KLayout and Magic) and LVS,
+the rows on signoff/pending, after three recorded attempts at the switch and one at the wake-up
+case (doc/failures.md, items 39 to 42 and 47; the Device stress section above says why). The drawn core passes DRC (KLayout and Magic) and LVS,
 and its area is 76,816 um2. The five planted faults were caught: a copied guard-ring line that
 ties the right PMOS cascode's well to the left cascode's source fails LVS (signoff/core.toml); a
 vbcm replica sink drawn as a whole sink half moves the output common mode out of output_cm_hold;
 a top-plate switch drawn 10 um wide instead of 1 um moves the held output at zero input (the
 model's offset) out of held_error; a preset count one period long fails the logic bench; and the
-switch that grounds iref in power-down left out of the bias draws about 115 uA at tt in
-power-down and fails idd_pd (the last four in signoff/rawtrack.toml). The offset budget, term
+switch that grounds iref in power-down left out of the bias draws 114.5 uA at tt in power-down
+(168.5 uA at ss_cold) and fails idd_pd (the last four in signoff/rawtrack.toml). The offset budget, term
 by term from the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the
 sinks, 0.239 mV for the sources and an estimated 0.109 mV for the current-factor terms (the kit
 models none, so 1 %·um is assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.600 mV,
