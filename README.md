@@ -223,7 +223,9 @@ than two.
 Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 15af421, in a clean
 clone with an empty HOME on this 8-core machine, which took 21 min 3 s of wall time (132 min of
 CPU) against the 30 minutes aimed at. The same run on commit 0113db5, after changes to the
-documentation only, printed identical figures in 19 min 52 s. The specification's rows (signoff/rawtrack.toml) simulate
+documentation only, printed identical figures in 19 min 52 s, and so did the run on 9ca7413 (a
+comment moved in signoff/rawtrack.toml), in 34 min 27 s because another CI run, started earlier
+and left running by mistake, shared the 8 cores for its first 24 minutes. The specification's rows (signoff/rawtrack.toml) simulate
 the whole circuit with the drawn core from its C-only extraction, merged as described above,
 every other block from its schematic and the sequencer in Icarus. "Schematic" marks the design
 rows of signoff/schematic.toml, "rc" the core's own configuration, whose extraction includes
