@@ -32,21 +32,33 @@ netlist:
 	iverilog -g2012 -o build/netlist/seq.vvp rtl/seq.sv
 	python3 benches/stress.py saves build/netlist/stress_saves.inc
 
-# the drawn core; Magic starts from an empty folder, since it would read stale cells back
+# The drawn blocks, each in a folder of its own: Magic starts from an empty one, since it would
+# read stale cells back, and two scripts may name a unit cell alike.
+DRAWN := core bootsw sampler bias
 layout: netlist
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
-	  ../../layout/core.tcl </dev/null >magic.log 2>&1
-	@grep -q "^core bbox" build/layout/magic.log && test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(MAKE) --no-print-directory -j 4 $(DRAWN:%=layout-%)
 
-# the core's C-only extraction with its parallel fingers merged, for the whole-circuit rows
+layout-%:
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1
+	@grep -q "^$* bbox" build/layout/$*/magic.log && test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds build/layout/$*.gds
+
+# C-only extractions of the drawn blocks with their parallel fingers merged, for the
+# whole-circuit rows
 extract: layout
-	signoff extract layout/extract.toml core
-	python3 layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	signoff extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
-# picture of the drawn core for the docs
+# pictures of the drawn blocks for the docs
 picture: layout
-	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 test: venv
 	python3 -m unittest discover -s tests -p 'test_*.py'
