@@ -14,7 +14,6 @@ T {small, starts pgate pull-down} -160 -230 0 0 0.25 0.25 {layer=8}
 T {weak, pgate to bot, yields at turn-off} 120 -125 0 0 0.25 0.25 {layer=8}
 T {2 um, fast bottom reset} -220 -30 0 0 0.25 0.25 {layer=8}
 T {small, charges boost bottom only} 150 50 0 0 0.25 0.25 {layer=8}
-T {estimated wiring and plate loads} -330 -210 0 0 0.25 0.25 {layer=8}
 T {cascode, keeps vin + vdd off M10} 540 -290 0 0 0.25 0.25 {layer=8}
 T {long L: hot leakage off gate} 840 -30 0 0 0.25 0.25 {layer=8}
 T {1 um: mid at vdd as the gate rises,
@@ -53,10 +52,8 @@ N 270 -300 380 -300 {}
 N 380 -300 440 -300 {}
 N 40 -60 60 -60 {}
 N 0 -30 0 -10 {}
-N -140 -90 -140 -70 {}
 N 0 -420 0 -150 {}
 N 0 -150 0 -90 {}
-N -140 -150 0 -150 {}
 N 160 -190 160 -150 {}
 N 380 -190 380 -150 {}
 N 300 -150 300 -70 {}
@@ -74,8 +71,6 @@ N 500 -340 780 -340 {}
 N 780 -340 900 -340 {}
 N 420 -220 500 -220 {}
 N 340 -40 500 -40 {}
-N 500 -100 620 -100 {}
-N 620 -40 620 -20 {}
 N 900 -340 900 -250 {}
 N 840 -220 860 -220 {}
 N 840 -100 860 -100 {}
@@ -260,16 +255,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {capa.sym} -140 -120 0 0 {name=Cwbot
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 620 -70 0 0 {name=Cwgate
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} -200 -660 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 250 -480 0 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 160 -430 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -278,9 +263,7 @@ C {lab_pin.sym} 100 -220 0 0 {name=l5 sig_type=std_logic lab=en}
 C {lab_wire.sym} 270 -300 0 0 {name=l6 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 60 -60 0 1 {name=l7 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 0 -10 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -70 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 80 -150 0 0 {name=l10 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 620 -20 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 640 -340 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 840 -220 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 -100 0 0 {name=l14 sig_type=std_logic lab=en_b}
