@@ -6,7 +6,6 @@ S {}
 E {}
 T {Bottom-plate sampler: Cs, top-plate switches, output short} -300 -760 0 0 0.6 0.6 {}
 T {6 pF: four 1.5 pF units} -20 -350 0 0 0.25 0.25 {layer=8}
-T {estimated plate and wiring loads} -320 -90 0 0 0.25 0.25 {layer=8}
 T {1 um: small charge, low leakage} 900 -365 0 0 0.25 0.25 {layer=8}
 T {2 um, nf=1 keeps halves equal} 980 -45 0 0 0.25 0.25 {layer=8}
 T {lvt gate conducts at 1.62 V} 1300 -150 0 0 0.25 0.25 {layer=8}
@@ -19,15 +18,11 @@ N 360 -200 540 -200 {}
 N 0 -260 180 -260 {}
 N 180 -260 360 -260 {}
 N 360 -260 540 -260 {}
-N -300 -200 -160 -200 {}
-N -160 -200 0 -200 {}
-N -160 -140 -160 -120 {}
-N 680 -200 680 -180 {}
+N -300 -200 0 -200 {}
 N 760 -320 780 -320 {}
 N 820 -370 820 -350 {}
 N 820 -290 820 -260 {}
-N 540 -260 680 -260 {}
-N 680 -260 820 -260 {}
+N 540 -260 820 -260 {}
 N 820 -260 900 -260 {}
 N 900 -260 1000 -260 {}
 N 0 200 180 200 {}
@@ -36,15 +31,11 @@ N 360 200 540 200 {}
 N 0 260 180 260 {}
 N 180 260 360 260 {}
 N 360 260 540 260 {}
-N -300 200 -160 200 {}
-N -160 200 0 200 {}
-N -160 120 -160 140 {}
-N 680 180 680 200 {}
+N -300 200 0 200 {}
 N 760 320 780 320 {}
 N 820 350 820 370 {}
 N 820 260 820 290 {}
-N 540 260 680 260 {}
-N 680 260 820 260 {}
+N 540 260 820 260 {}
 N 820 260 900 260 {}
 N 900 260 1000 260 {}
 N 900 -260 900 -30 {}
@@ -168,32 +159,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {capa.sym} -160 -170 0 0 {name=Cwbpp
-m=1
-value=75f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} -160 170 2 1 {name=Cwbpn
-m=1
-value=75f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 680 -230 0 0 {name=Cwxp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 680 230 2 1 {name=Cwxn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -160 -120 0 1 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 -180 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -320 0 0 {name=l3 sig_type=std_logic lab=p1e}
 C {lab_pin.sym} 820 -370 0 1 {name=l4 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} -160 120 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 180 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 320 0 0 {name=l7 sig_type=std_logic lab=p1e}
 C {lab_pin.sym} 820 370 0 1 {name=l8 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 840 0 0 0 {name=l9 sig_type=std_logic lab=p1e}
