@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := bootsw sampler core bias phases
+CELLS := bootsw sampler core bias vcmibuf phases
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist layout extract picture test check demo model plots montecarlo logic flow leakage crossings pd_budget clean
@@ -34,7 +34,7 @@ netlist:
 
 # The drawn blocks, each in a folder of its own: Magic starts from an empty one, since it would
 # read stale cells back, and two scripts may name a unit cell alike.
-DRAWN := core bootsw sampler bias
+DRAWN := core bootsw sampler bias vcmibuf
 layout: netlist
 	rm -rf build/layout && mkdir -p build/layout
 	$(MAKE) --no-print-directory -j 4 $(DRAWN:%=layout-%)

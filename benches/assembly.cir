@@ -1,9 +1,7 @@
 * the assembly's blocks but the phase drivers, with probes at the OTA inputs, at the CMFB
 * node and in the vcmi buffer's loop (params: vdd vcm)
 
-* The sampler's vcmi comes from a copy of the bias's own vcmi buffer, whose loop the
-* probes below can open; the copy inside the bias then drives only the vbcm replica.
-Xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 0 bias
+Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
 Xvcmi iref vbp vcmi vcmi_cs vcmi_cs_in vdd 0 0 vcmibuf
 Xswip vip bp_p p1d p1d_b vdd 0 bootsw
 Xswin vin bp_n p1d p1d_b vdd 0 bootsw

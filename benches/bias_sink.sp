@@ -4,6 +4,7 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 10u
 Rirefp iref 0 100Meg
 xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
+xvcmi iref vbp vcmi cs cs vdd 0 0 vcmibuf
 
 * MN1a and MK1 as in the core. The cascode carries the sink half's current alone, as MK1 carries
 * the output branch's 30 uA, so fn sits where it does in the OTA with the outputs at vcmo.

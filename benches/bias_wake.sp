@@ -7,6 +7,7 @@ Rirefp iref 0 100Meg
 Vpd pds 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
 xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 pd bias
+xvcmi iref vbp vcmi cs cs vdd 0 pd vcmibuf
 
 * OTA and CMFB gates on the bias lines, 2/3 of Cox·W·L in saturation (core.tcl's devices)
 Cvbp vbp vdd 16.1p

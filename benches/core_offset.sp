@@ -3,9 +3,11 @@
 .param betacm = 0.93
 
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/vcmibuf.spice
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
+xvcmi iref vbp vcmi vcmi_cs vcmi_cs vdd 0 0 vcmibuf
 vcmo vcmo 0 0.8
 
 * hold-phase switch states

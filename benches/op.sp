@@ -5,6 +5,7 @@
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd 0 0 bias
+xvcmi iref vbp vcmi vcmi_cs vcmi_cs vdd 0 0 vcmibuf
 * the ADC's common-mode reference
 vcmo vcmo 0 0.8
 

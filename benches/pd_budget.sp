@@ -11,6 +11,7 @@ Aseq_out [run_d init_d valid_d] [run init valid] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd_phases 0 pd phases
 Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd_bias 0 pd bias
+Xvcmi iref vbp vcmi vcmi_cs vcmi_cs vdd_bias 0 pd vcmibuf
 Xswip vip bp_p p1d p1d_b vdd_input 0 bootsw
 Xswin vin bp_n p1d p1d_b vdd_input 0 bootsw
 Xswfp outp bp_p p2 p2_b vdd_flip 0 bootsw

@@ -37,6 +37,7 @@ xsb bp_p bp_n xpb xnb ob ob vcmi p1e p1e_b p1 p1_b vdd 0 sampler
 * cell's own vbcm, so every switch sits at its node's voltage with no current in it
 iref 0 iref 10u
 xbias iref vbp vbpc vbn vbnc vbcm vcmi_bias vdd 0 0 bias
+xvcmi iref vbp vcmi_bias vcmi_cs vcmi_cs vdd 0 0 vcmibuf
 vo8 o8 0 0.8
 ecm cmv 0 vbcm 0 1
 xca vcmi_bias vcmi_bias o8 o8 cmv cmv vbp vbpc vbn vbnc o8 vbcm vdd 0 0 vdd vdd vdd 0 core

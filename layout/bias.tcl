@@ -1,87 +1,59 @@
-# rawtrack bias with the vcmi buffer, drawn flat with the kit's Magic device generators
+# rawtrack bias, drawn with the kit's Magic device generators
 
-# device sizes (B for the vcmi buffer's devices)
+# device sizes
 # W is the whole device in um, split into units of equal fingers; drain goes on the inner stripes.
-# The iref and vbn sinks share one 4.67 um finger, so their W is a whole number of it.
+# Every mirror finger is as wide as in the schematic (M1 18.67 um, the sinks 14, the sources
+# 10 and 15), because the models' width terms move a copy with its finger: halves of M1 raise
+# the OTA's sink copy by 1.2 % at ss_cold, and halves of the 14 um sinks lower the vbp copy by
+# 1.6 %.
 #   name  type  W      L     units fingers  drain  gate   source
 set devices {
-    M1    nfet  18.68  7     4  1    yn     iref   vss
-    M3    nfet  14.01  7     3  1    vbp    iref   vss
-    M6    nfet  14.01  7     3  1    vbpc   iref   vss
-    B5    nfet  14.01  7     3  1    ta     iref   vss
-    B9    nfet  70.05  7     15 1    vcmi   iref   vss
-    M18   nfet  14.01  7     3  1    rf     vbn    vss
-    M19   nfet  14.01  7     3  1    rf     vbcm   vss
+    M1    nfet  18.67  7     1  1    yn     iref   vss
+    M3    nfet  14     7     1  1    vbp    iref   vss
+    M6    nfet  14     7     1  1    vbpc   iref   vss
+    M18   nfet  14     7     1  1    rf     vbn    vss
+    M19   nfet  14     7     1  1    rf     vbcm   vss
+    DN    nfet  28     7     2  1    vss    vss    vss
     M12   nfet  3.2    7     1  1    zn     vbnc   vss
-    DN    nfet  32.69  7     7  1    vss    vss    vss
     M2    nfet  26.67  3     1  5    iref   vbnc   yn
     M11   nfet  20     3     1  4    vbnc   vbnc   zn
     M17   nfet  20     3     1  2    vbcm   vbnc   rf
     M40   nfet  1      2     1  1    iref   iref   yn
-    B3    nfet  5      4     2  1    o1     cs     ta
-    B4    nfet  5      4     2  1    d1     rref   ta
-    DB    nfet  5      4     2  1    vss    vss    vss
-    B8    nfet  60     0.5   1  6    vdd    o1     vcmi
     M21   nfet  0.42   0.15  1  1    en     pd     vss
     M24   nfet  1      0.5   1  1    iref   pd     vss
     M25   nfet  1      0.5   1  1    vbnc   pd     vss
     M26   nfet  1      0.5   1  1    vbcm   pd     vss
-    B11   nfet  1      0.5   1  1    o1     pd     vss
-    B12   nfet  1      0.5   1  1    vcmi   pd     vss
-    M4    pfet  30     6     4  1    pu     vbp    vdd
-    M9    pfet  30     6     4  1    nu     vbp    vdd
-    M13   pfet  30     6     4  1    ct     vbp    vdd
-    M15   pfet  30     6     4  1    rs     vbp    vdd
-    B1    pfet  15     6     2  1    cs     vbp    vdd
-    DP    pfet  30     6     4  1    vdd    vdd    vdd
+    M4    pfet  30     6     3  1    pu     vbp    vdd
+    M9    pfet  30     6     3  1    nu     vbp    vdd
+    M15   pfet  30     6     3  1    rs     vbp    vdd
+    M13   pfet  30     6     2  1    ct     vbp    vdd
+    M7    pfet  16     6     1  1    pw     vbpc   vdd
+    DP    pfet  20     6     2  1    vdd    vdd    vdd
     M14   pfet  500    0.5   4  25   rf     vcmi   ct
-    B2    pfet  248    0.5   2  31   vcmi   vcmi   cs
     M5    pfet  25     1     1  5    vbp    vbpc   pu
     M8    pfet  25     1     1  5    vbpc   vbpc   pw
     M10   pfet  25     1     1  5    vbnc   vbpc   nu
     M16   pfet  25     1     1  5    vbcm   vbpc   rs
-    M7    pfet  16     6     2  1    pw     vbpc   vdd
-    B6    plvt  8      1     1  1    d1     d1     vdd
-    B7    plvt  8      1     1  1    o1     d1     vdd
-    B10   pfet  4      0.5   1  1    net1   pd     vdd
     M20   pfet  0.84   0.15  1  1    en     pd     vdd
     M22   pfet  2      0.5   1  1    vbp    en     vdd
     M23   pfet  1      0.5   1  1    vbpc   en     vdd
 }
 
-# poly resistors from the bottom up, with the nets at their left and right ends; the divider
-# is one string of equal segments between dummies, R1 of the bias sits apart above them
+# poly resistors from the bottom up, with the nets at their left and right ends
 #   name  L    left   right
 set resistors {
-    DR1   100  vss    vss
-    B_R1  100  vss    r1
-    B_R2  100  r2     r1
-    B_R3  100  r2     r3
-    B_R4  100  r4     r3
-    B_R5  100  r4     r5
-    B_R6  100  r6     r5
-    B_R7  100  r6     rref
-    B_R8  100  r8     rref
-    B_R9  100  r8     net1
-    DR2   100  vss    vss
-    -     0    -      -
     R1    5    iref   vbn
 }
 
-# the buffer's MIM lies over the sink array, top plate first
-set capacitor {C1 30 30 o1 vss}
-
-# tiers from the bottom up; "|" leaves room for a well between units. The iref sinks are
-# point-symmetric about the middle of the array; the vbp sources are mirrored in each row.
+# tiers from the bottom up; "|" leaves room for a well between units. The sinks stand
+# symmetric about M1, the vbp sources share one centroid, and the vbcm replica's pair
+# M14 lies beside its tail M13.
 set tiers {
     res      {}
-    sinks1   {DN B9 M1 B9 M3 B9 M6 B9 B5 B9 M1 B9 B9 DN}
-    sinks2   {DN M18 M19 M12 M18 B5 M3 M6 B9 M19 DN M19 M18 DN}
-    sinks3   {DN B9 B9 M1 B9 B5 B9 M6 B9 M3 B9 M1 B9 DN}
-    nsmall   {M21 M24 M25 M26 B11 B12 M40 M2 M11 M17 DB B3 B4 B4 B3 DB B8}
-    wells    {B2 B2 | M5 | M8 | M10 | M16}
-    sources1 {M20 M22 M23 B10 DP M4 M9 M13 M15 B1 M15 M13 M9 M4 DP M7}
-    sources2 {M7 DP M13 M15 M4 M9 B1 M9 M4 M15 M13 DP B6 B7}
+    sinks    {DN M18 M3 M1 M6 M19 DN}
+    nsmall   {M21 M24 M25 M26 M40 M12 M2 M11 M17}
+    wells    {M5 | M8 | M10 | M16 | M7 M20 M22 M23}
+    sources  {DP M9 M4 M15 M15 M13 M4 M13 M9 M9 M4 M15 DP}
     replica  {M14 M14 M14 M14}
 }
 
@@ -89,27 +61,23 @@ set tiers {
 # diffusion within 15 um of a tap
 set rings {
     vss   res       0 end
-    vss   sinks1    0 end
-    vss   sinks2    0 end
-    vss   sinks3    0 end
+    vss   sinks     0 end
     vss   nsmall    0 end
-    cs    wells     0 1
-    pu    wells     2 2
-    pw    wells     3 3
-    nu    wells     4 4
-    rs    wells     5 5
-    vdd   sources1  0 end
-    vdd   sources2  0 end
+    pu    wells     0 0
+    pw    wells     1 1
+    nu    wells     2 2
+    rs    wells     3 3
+    vdd   wells     4 end
+    vdd   sources   0 end
     ct    replica   0 end
 }
 
 # spine columns from the array outward on each side
-set left_columns {vss vdd iref yn vbp vbpc pu pw ta d1 o1 en pd}
-set right_columns {vss vdd vbn vbnc zn vbcm rf ct rs cs nu vcmi rref net1}
+set left_columns {vss vdd iref yn vbp vbpc pu pw en pd}
+set right_columns {vss vdd vbn vbnc zn vbcm rf ct rs nu vcmi}
 
 # track order in a channel from the bottom up
-set track_order {vss vdd iref yn vbp vbpc pu pw vbn vbnc zn vbcm rf ct rs nu cs ta d1 o1
-    vcmi rref net1 en pd}
+set track_order {vss vdd iref yn vbp vbpc pu pw vbn vbnc zn vbcm rf ct rs nu vcmi en pd}
 set wide_nets {vdd vss}
 set ports {iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd}
 
@@ -190,20 +158,6 @@ proc resistor_cell {l} {
     return $name
 }
 
-proc cap_cell {w l} {
-    global geometry
-    set name "bias_mim_w${w}_l${l}"
-    load $name
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-    select top cell
-    set geometry($name) [list bbox [to_um [box values]] plate [selected mimcap] \
-        bottom [selected via3] m3 [selected metal3]]
-    save $name
-    return $name
-}
-
 proc width_of {net kind} {
     global wide_nets track_width wide_track column_width wide_column
     set wide [expr {[lsearch $wide_nets $net] >= 0}]
@@ -258,13 +212,10 @@ foreach {name type W L units fingers drain gate source} $devices {
 # the resistors' right ends line up
 set resistor_extent 0.0
 foreach {name L left right} $resistors {
-    if {$name eq "-"} { continue }
     set cell [resistor_cell $L]
     set device($name) [list cell $cell left $left right $right]
     set resistor_extent [expr {max($resistor_extent, [lindex [dict get $geometry($cell) bbox] 3])}]
 }
-lassign $capacitor cap_name cap_w cap_l cap_top cap_bottom
-set cap [cap_cell $cap_w $cap_l]
 
 load bias
 box values 0 0 0 0
@@ -304,7 +255,6 @@ foreach {tier pattern} $tiers {
         set index 0
         set rows {}
         foreach {name L left right} $resistors {
-            if {$name eq "-"} { set row_y [+ $row_y $resistor_pitch]; continue }
             set cell [dict get $device($name) cell]
             lassign [dict get $geometry($cell) metal] mx0 my0 mx1 my1
             set outer $my1
@@ -493,24 +443,6 @@ foreach net $right_columns {
     set x [expr {$x + $w + $column_space}]
 }
 
-# MIM over the sink array: plates reach their columns on metal4 straps
-lassign [dict get $geometry($cap) bbox] kx0 ky0 kx1 ky1
-lassign [dict get $geometry($cap) plate] px0 py0 px1 py1
-lassign [dict get $geometry($cap) bottom] vx0 vy0 vx1 vy1
-set cap_x [+ [lindex $unit_box(sinks1,0) 0] [- $kx0] 2.0]
-set cap_y [/ [+ $tier_bottom(sinks1) $tier_top(sinks3)] 2]
-box values 0 0 0 0
-getcell $cap child 0 0 parent [um $cap_x] [um $cap_y]
-foreach {net sx sy} [list $cap_top [+ $cap_x $px0] [+ $cap_y [/ [+ $py0 $py1] 2]] \
-                          $cap_bottom [+ $cap_x $vx1] [+ $cap_y [/ [+ $vy0 $vy1] 2] 8.0]] {
-    set side [expr {$net eq $cap_top ? "left" : "right"}]
-    set cx $column_x($side,$net)
-    rect m4 [expr {min($sx, $cx) - 0.3}] [- $sy 0.5] [expr {max($sx, $cx) + 0.3}] [+ $sy 0.5]
-    place_box [- $cx 0.2] [- $sy 0.2] [+ $cx 0.2] [+ $sy 0.2]
-    sky130::via3_draw
-    lappend span($side,$net) [- $sy 0.5] [+ $sy 0.5]
-}
-
 foreach key [array names reach] {
     lassign [split $key ,] tier channel net
     lassign $reach($key) lo hi
@@ -537,6 +469,9 @@ foreach key [array names span] {
     set cx $column_x($which,$net)
     set cw [width_of $net column]
     set ys [lsort -real $span($key)]
+    # a column that meets one track alone is stretched to the metal3 minimum area
+    set mid [/ [+ [lindex $ys 0] [lindex $ys end]] 2]
+    set ys [list [expr {min([lindex $ys 0], $mid - 0.4)}] [expr {max([lindex $ys end], $mid + 0.4)}]]
     rect m3 [- $cx [/ $cw 2]] [lindex $ys 0] [+ $cx [/ $cw 2]] [lindex $ys end]
     if {[lsearch $ports $net] >= 0 && ![info exists labelled($net)]} {
         set labelled($net) 1

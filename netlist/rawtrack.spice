@@ -17,6 +17,10 @@ Xphases phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd 
 * references from iref; pd grounds iref and holds every bias line at the rail that turns it off
 Xbias iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd bias
 
+* vcmi buffer; its replica output and its error amplifier's input are separate pins,
+* joined here, so that the vcmi bench can open its loop
+Xvcmi iref vbp vcmi vcmi_cs vcmi_cs vdd vss pd vcmibuf
+
 * input switches, closed in sampling
 Xswip vip bp_p p1d p1d_b vdd vss bootsw
 Xswin vin bp_n p1d p1d_b vdd vss bootsw

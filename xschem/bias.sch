@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Wide-swing cascode bias and common-mode references} -500 -1100 0 0 0.6 0.6 {}
+T {Wide-swing cascode bias and CMFB reference} -500 -1100 0 0 0.6 0.6 {}
 T {cascode replica at 10 uA} 310 -310 0 0 0.25 0.25 {layer=8}
 T {sink replica, 10 uA} 310 -150 0 0 0.25 0.25 {layer=8}
 T {iref path while vdd is low: the cascode is off until vbnc
@@ -32,10 +32,9 @@ well on source} 3480 -730 0 0 0.25 0.25 {layer=8}
 T {nmos cascode, vbcm on its drain} 3440 -390 0 0 0.25 0.25 {layer=8}
 T {sink halves, the steered one
 diode-connected through the cascode} 3440 -160 0 0 0.25 0.25 {layer=8}
-T {input common-mode reference, loop closed here} 3760 -520 0 0 0.25 0.25 {layer=8}
 T {first drawn by xschem/drawing/bias.py; this schematic is the source} -500 -1050 0 0 0.25 0.25 {layer=8}
 T {Power-down switches. Each bias line is held at the rail that turns its devices off,
-so the OTA, CMFB, vbcm replica and vcmi buffer need no switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
+so the OTA, CMFB and vbcm replica need no switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
 T {en, minimum size} 4300 -660 0 0 0.25 0.25 {layer=8}
 T {vbp and vbpc to vdd. L 0.5 keeps the
 leakage in normal operation to nA
@@ -135,14 +134,6 @@ N 3360 -500 3360 -140 {}
 N 3200 -500 3360 -500 {}
 N 3360 -540 3360 -500 {}
 N 3360 -540 3400 -540 {}
-N 3740 -400 3780 -400 {}
-N 3740 -360 3780 -360 {}
-N 3840 -800 3840 -460 {}
-N 3840 -300 3840 0 {}
-N 3940 -300 3940 -260 {}
-N 3900 -260 3940 -260 {}
-N 3900 -300 3900 -260 {}
-N 4020 -380 4100 -380 {}
 N 4100 -800 5700 -800 {}
 N 4100 0 5700 0 {}
 N 4400 -590 4400 -800 {}
@@ -170,14 +161,12 @@ N 5320 -240 5300 -240 {}
 N 5600 -210 5600 0 {}
 N 5600 -270 5600 -320 {}
 N 5560 -240 5540 -240 {}
-N 3900 -460 3900 -520 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {opin.sym} 1140 -420 0 0 {name=p2 lab=vbp}
 C {opin.sym} 1720 -420 0 0 {name=p3 lab=vbpc}
 C {opin.sym} 660 -220 0 0 {name=p4 lab=vbn}
 C {opin.sym} 2320 -480 0 0 {name=p5 lab=vbnc}
 C {opin.sym} 3400 -540 0 0 {name=p6 lab=vbcm}
-C {opin.sym} 4100 -380 0 0 {name=p7 lab=vcmi}
 C {iopin.sym} -400 -1000 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -980 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 220 -140 0 1 {name=M1
@@ -480,7 +469,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {vcmibuf.sym} 3900 -380 0 0 {name=Xvcmi}
 C {lab_pin.sym} -400 -800 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 -300 0 0 {name=l3 sig_type=std_logic lab=vbnc}
@@ -497,16 +485,13 @@ C {lab_pin.sym} 2140 -600 0 0 {name=l13 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} 2200 -220 0 0 {name=l14 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 2840 -720 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 2900 -660 0 0 {name=l16 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 2840 -600 0 0 {name=l17 sig_type=std_logic lab=vcmi}
+C {ipin.sym} 2840 -600 0 0 {name=p7 lab=vcmi}
 C {lab_pin.sym} 3260 -720 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 3200 -660 0 0 {name=l19 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 3260 -600 0 1 {name=l20 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3140 -380 0 0 {name=l21 sig_type=std_logic lab=vbnc}
 C {lab_wire.sym} 3050 -280 0 0 {name=l22 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 2840 -140 0 0 {name=l23 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3740 -400 0 0 {name=l24 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 3740 -360 0 0 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_wire.sym} 3920 -260 0 0 {name=l26 sig_type=std_logic lab=cs}
 C {sky130_fd_pr/pfet3_01v8.sym} 4380 -560 0 0 {name=M20
 L=0.15
 W=0.84
@@ -625,4 +610,3 @@ C {lab_pin.sym} 5300 -240 0 0 {name=l36 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 5600 -320 0 1 {name=l37 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 5540 -240 0 0 {name=l38 sig_type=std_logic lab=pd}
 C {ipin.sym} -400 -960 0 0 {name=p10 lab=pd}
-C {lab_pin.sym} 3900 -520 3 0 {name=l39 sig_type=std_logic lab=pd}

@@ -29,7 +29,7 @@ T {vbnc} 55 54 0 1 0.2 0.2 {}
 B 5 77.5 77.5 82.5 82.5 {name=vbcm dir=out}
 L 4 60 80 80 80 {}
 T {vbcm} 55 74 0 1 0.2 0.2 {}
-B 5 77.5 97.5 82.5 102.5 {name=vcmi dir=out}
+B 5 77.5 97.5 82.5 102.5 {name=vcmi dir=in}
 L 4 60 100 80 100 {}
 T {vcmi} 55 94 0 1 0.2 0.2 {}
 B 5 77.5 117.5 82.5 122.5 {name=vdd dir=inout}

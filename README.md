@@ -28,7 +28,8 @@ and the random offset is sized term by term from the four-term offset expression
   +--v----v-------------v---v--+  +v---v--------+                      |
   |       phases (pd: preset)  |  |  bias (pd:  |--> vbp vbpc vbn vbnc |
   +----------------------------+  |  all off)   |--> vbcm              |
-   p1e p1d p1 p2 preset           |  vcmibuf    |--> vcmi              |
+   p1e p1d p1 p2 preset           +-------------+                      |
+                                  |  vcmibuf    |--> vcmi              |
                                   +-------------+                      |
   positive half shown; the negative half is its mirror (vin, bp_n, xn, inp, outn)
                                                                        v
@@ -56,10 +57,11 @@ balances the OTA with its outputs at 0.8 V and the init preset lands where the l
 | block | source | ports |
 |---|---|---|
 | rawtrack | netlist/rawtrack.spice (hand-written) | vip vin outp outn phi1 phi2 rst_n pd iref vcmref valid vdd vss |
-| bootsw (x4) | xschem/bootsw.sch | in out en en_b vdd vss |
-| sampler | xschem/sampler.sch | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
+| bootsw (x4) | xschem/bootsw.sch; layout/bootsw.tcl | in out en en_b vdd vss |
+| sampler | xschem/sampler.sch; layout/sampler.tcl | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
 | core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
-| bias | xschem/bias.sch, vcmibuf.sch | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd |
+| bias | xschem/bias.sch; layout/bias.tcl | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd |
+| vcmibuf | xschem/vcmibuf.sch; layout/vcmibuf.tcl | iref vbp vcmi cs cs_in vdd vss pd |
 | phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd |
 | seq | rtl/seq.sv (synthesised by flow/) | clk (phi2) rst_n pd run init valid |
 | model | model/rawtrack_sh.sv | real vip vin, phi1 phi2 pd, real outp outn |
@@ -77,7 +79,7 @@ Through reset and init they keep the outputs shorted and p2 low but still open t
 switches once a period, so the switches' boost capacitors are charged before the first sample,
 which is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
 joined in the assembly and kept apart in the cell so that the loop bench can open the
-common-mode loop.
+common-mode loop, and so are the vcmi buffer's cs and cs_in, for the vcmi bench.
 
 The hold load is a 2 pF differential capacitor across the outputs in the sampler (two crossed
 1 pF MIM units, outside the drawn core). The output short clears it in sampling, and in hold it

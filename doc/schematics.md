@@ -13,8 +13,10 @@ out line for line as the old one. Each schematic says so under its title. The sc
 the record of that first drawing and reproduce today's files from the 1a9fb41 netlists
 (`REFERENCE=/tmp/old/build/netlist python3 xschem/drawing/ota.py`, with the export made as
 below), but make never runs them: the .sch files are the sources, edited in xschem, and later
-edits (the sampler's hold load, the phase drivers' p1d request gate) are not carried back into
-the scripts, which therefore no longer reproduce those two cells.
+edits are not carried back into the scripts: the sampler's hold load, the phase drivers' p1d
+request gate, the wire-load capacitors taken out of bootsw and the sampler once they were drawn,
+and the vcmi buffer moved out of the bias to the top level. The scripts therefore no longer
+reproduce bootsw, the sampler, the bias or the phase drivers.
 
 Open a cell from the xschem folder with the kit's settings, for example
 `cd xschem && xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ota.sch`. Each cell is
