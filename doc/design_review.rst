@@ -162,8 +162,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - D3
      - four of the five analog blocks are schematics in every whole-circuit row, so the sampler's top-plate asymmetry and the switches' boosted-gate coupling never reach held_error
      - high
-     - open: bootsw, sampler, bias and phases to be drawn, each with its own configuration and row
-     - not built yet: those rows, and every whole-circuit row on their extractions
+     - bootsw, the sampler, the bias and the vcmi buffer (now a top-level cell) drawn, each checked by its own configuration and simulated from its C-only extraction in every whole-circuit row; the phase drivers stay a schematic until they are drawn with the macro
+     - rows bootsw_ron (signoff/bootsw.toml), sampler_cap_balance with the planted fault sampler_unit_half caught by LVS (signoff/sampler.toml) and vcmi_rout (signoff/bias.toml) at every corner; every row of signoff/rawtrack.toml on the extractions
    * - D4
      - ss_hot, vcm 0.9 V: the step keeps 40 uV at 250 ns, decaying with about 75 ns
      - low

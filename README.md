@@ -149,24 +149,59 @@ signoff/pending with their figures after three recorded attempts (doc/failures.m
 
 ## Layout
 
-The core (OTA and CMFB) is drawn by layout/core.tcl, a Magic script that places the kit's own
-device generators in tiers and wires them with straight metal2 tracks and metal3 columns. The
-pair is a common-centroid array of four tiers of four units (ABBA over BAAB) with a dummy at
-every tier end and its n-well on the common source; sinks and sources are interdigitated in two
-common-centroid tiers each, with dummies; each tier has its own guard ring. The inputs and
-folding nodes keep to one side each and swap tracks every other pair tier, so inp and inn carry
-equal capacitance, and the extraction shows no coupling from an output to either input.
-Supply and tail straps are 2 um wide. `make layout` writes build/layout/core.gds, and
-doc/core_layout.png is its picture (`make picture`).
+Every analog block but the phase drivers is drawn, each by a short Magic script in layout/
+that places the kit's own device generators in tiers and wires them with straight metal2
+tracks and metal3 columns, with no router. `make layout` runs the five scripts, each in a
+folder of its own under build/layout, and `make picture` draws doc/CELL_layout.png from each
+GDS. Each block has its own configuration in signoff/ (DRC in KLayout and Magic, LVS, extraction
+and one row on the block alone at tt, ss_cold, ss_hot and ff_hot).
 
-![core layout](doc/core_layout.png)
+| block | script | area | matching | own row |
+|---|---|---|---|---|
+| core (OTA and CMFB) | layout/core.tcl | 76,816 um2 | pair in a common-centroid array with dummies, its n-well on the common source; sinks and sources common-centroid with dummies | systematic offset with wiring resistance, signoff/core.toml |
+| bootsw (one cell for all four) | layout/bootsw.tcl | 1,750 um2 | boost capacitor beside the switch; the boosted gate on the far side of the channel from in and out | Ron at 0.45 and 1.25 V, signoff/bootsw.toml |
+| sampler | layout/sampler.tcl | 14,534 um2 | Cs units in one common-centroid column with a dummy ring; top and bottom plates on lanes shielded by the grounded dummies; switches mirrored; hold-load units crossed | xp against xn and bp_p against bp_n, signoff/sampler.toml |
+| bias | layout/bias.tcl | 15,176 um2 | vbp sources on one centroid with dummies; sinks symmetric about the iref diode with dummies; the vbcm replica's pair beside its tail | with vcmibuf, signoff/bias.toml |
+| vcmibuf | layout/vcmibuf.tcl | 8,681 um2 | error pair common-centroid with dummies; replica diode beside its source; the divider's nine segments side by side with a dummy at each end | vcmi output resistance, signoff/bias.toml |
 
-The whole-circuit rows simulate the core's C-only extraction. Magic extracts every finger as a
-transistor of its own, about 500 in all, and `make extract` merges the parallel fingers into one
-instance each (layout/merge_fingers.py, m and the kit's mult set to the finger count), which
-keeps every capacitance and the kit's mismatch scaling and makes the transients about four times
-faster. The core's own configuration, signoff/core.toml, extracts it with wiring resistance for
-its offset row.
+The core's pair is a common-centroid array of four tiers of four units (ABBA over BAAB) with a
+dummy at every tier end. The inputs and folding nodes keep to one side each and swap tracks
+every other pair tier, so inp and inn carry equal capacitance, and the extraction shows no
+coupling from an output to either input. Supply and tail straps are 2 um wide.
+
+The sampler's eight Cs units stand in one column, A B B A B A A B from the top (A on xp and
+bp_p, B on xn and bp_n), so both halves share one centroid. A B unit is an A unit turned 180
+degrees about the column centre with its wiring, so both halves see the same parasitics: a true
+mirror can't map one half of a common-centroid array onto the other, since each xp wire that
+crossed the axis would meet its own image there. The ring of dummies is 4 um deep, enough to
+give every outer unit the neighbours that the inner ones have, with both plates on vss. Its
+metal4 forms one grounded ring, the top plates run on metal5 lanes over it and the bottom plates
+on metal2 lanes under it, so a grounded plate lies between every top-plate wire and every
+bottom-plate wire. The extraction shows xp and xn within 0.003 fF of each other, and so are bp_p
+and bp_n.
+
+The bias and the vcmi buffer keep every mirror finger exactly as wide as in the schematic (the
+iref diode 18.67 um, the sinks 14 um, the sources 10 and 15 um), because the kit's models move
+a copy with its finger width: the first cut's 4.67 um units raised the OTA's sink current by
+5.8 % (doc/failures.md). Single-finger devices can't share a centroid, so the sinks stand
+symmetric about the iref diode between dummies, and the vbp sources, with three or two fingers,
+share one centroid.
+
+![core](doc/core_layout.png)
+![sampler](doc/sampler_layout.png) ![bootsw](doc/bootsw_layout.png)
+![bias](doc/bias_layout.png) ![vcmibuf](doc/vcmibuf_layout.png)
+
+The whole-circuit rows simulate each block's C-only extraction, and only the phase drivers from
+their schematic. Magic extracts every finger as a transistor of its own, 771 in all, and
+`make extract` merges the parallel fingers into one instance each (layout/merge_fingers.py, m
+and the kit's mult set to the finger count), which keeps every capacitance and the kit's
+mismatch scaling and makes the transients about four times faster. The core's own
+configuration extracts it with wiring resistance for its offset row. Two effects of the
+extraction flow are known and kept (doc/failures.md): Magic writes the drawn transistors
+without the schematic's nrd and nrs (the kit's 0.29/W of diffusion resistance), which matters
+only for the narrow switches; and Magic counts metal4 over metal3 across each MIM unit as well as the MIM
+itself, which adds 262.5 fF (4.4 %) to each side's Cs and 94.6 fF to the hold load, the same
+on both sides.
 
 ## Model
 
@@ -222,101 +257,108 @@ than two.
 
 ## Results
 
-Every figure below was printed by the `.ci/run` of 2026-12-25 on commit 15af421, in a clean
-clone with an empty HOME on this 8-core machine, which took 21 min 3 s of wall time (132 min of
-CPU) against the 30 minutes aimed at. The same run on commit 0113db5, after changes to the
-documentation only, printed identical figures in 19 min 52 s, and so did the run on 9ca7413 (a
-comment moved in signoff/rawtrack.toml), in 34 min 27 s because another CI run, started earlier
-and left running by mistake, shared the 8 cores for its first 24 minutes. The specification's rows (signoff/rawtrack.toml) simulate
-the whole circuit with the drawn core from its C-only extraction, merged as described above,
-every other block from its schematic and the sequencer in Icarus. "Schematic" marks the design
-rows of signoff/schematic.toml, "rc" the core's own configuration, whose extraction includes
-wiring resistance, and "model" the real-number model. doc/datasheet.md gives every figure with
-its corners, the model's parameters, the noise by phase, the offset budget and the power-down
-budget.
+Every figure below was printed by the `.ci/run` of 2026-12-26 on commit 53fb1cf, in a clean
+clone with an empty HOME on this 8-core machine, which took 17 min 30 s of wall time (109 min of
+CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
+the whole circuit with bootsw, the sampler, the core, the bias and the vcmi buffer from their
+C-only extractions, merged as described above, the phase drivers from their schematic and the
+sequencer in Icarus. "Schematic" marks the design rows of signoff/schematic.toml, "block" a
+drawn block's own configuration, "rc" the core's, whose extraction includes wiring resistance,
+and "model" the real-number model. doc/datasheet.md gives every figure with its corners, the
+model's parameters, the noise by phase, the offset budget and the power-down budget.
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.600 mV | tt only | extracted core | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -18.3 uV | -19.9 uV, ff_hot, vcm 1.0 V | extracted core | met |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 144.7 ns | 153.7 ns, ss_hot | extracted core | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 105.1 dB | 94.8 dB, ss_hot | extracted core | met |
-| phase margin, differential hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core | met |
-| phase margin, common-mode loop | >= 60 deg | 88.4 deg | 87.0 deg, ss_cold | extracted core | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted core | met |
-| supply current, tt, 1 MS/s | <= 400 uA | 209.5 uA | tt only | extracted core | met |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted core | met |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0061 mV | 0.0104 mV, ff_hot | model, extracted core | met |
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -17.3 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted | met |
+| phase margin, differential hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted | met |
+| phase margin, common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted | met |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model, extracted | met |
 | logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
 | worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.492 ns slow, 0.233 ns fast (hold) | ORFS | met |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | 113.7 dB | 96.6 dB, ff_hot | model | met |
-| stretch: sampled noise, estimate from .noise | < 120 uV | 89.4 uV | 108.5 uV, ff_hot | extracted core | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model | met |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 87.1 uV | 105.4 uV, ff_hot | extracted | met |
 
 The project's own rows, at every corner:
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.172 to 0.153 mV | -0.194 mV, ff_hot, vcm 0.9 V | extracted core | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 168.1 ns; 93.5 dB; 75.8 and 86.3 deg; 12.96 us | extracted core | met |
-| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core | met |
-| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.813 V, ff_hot, vcm 1.0 V | extracted core | met |
-| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.810 V | tt only | extracted core | met |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.1 deg | 68.6 deg, ss_cold | extracted core | met |
-| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model, extracted core | met |
-| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 99.3 % | 106.2 %, ff_hot; 102.7 %, ss_hot | extracted core | **missed** (pending) |
-| forward body bias, same devices and run | <= 300 mV | 201.6 mV | 204.1 mV, ff_hot | extracted core | met |
-| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 96.1 % | 102.4 %, ff_hot | extracted core | **missed** (pending) |
-| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.016 uA | tt only | extracted core | met |
-| power-down supply current, every corner | <= 10 uA | 0.016 uA | 6.92 uA, ff_hot, clocks running | extracted core | met |
-| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted core | met |
-| vdd minus the iref pin in power-down | >= 0 mV | 1776 mV | 1579 mV, ss_hot | extracted core | met |
-| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.391 mV | 0.578 mV, ss_cold | extracted core | met |
-| valid falling after pd rises, no clock edge | <= 5 ns | 2.85 ns | 2.85 ns, tt | extracted core | met |
-| wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted core | met |
-| wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, clocks stopped, vcm 0.8 V | extracted core | met |
-| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.173 to -0.153 mV | -0.212 mV, ff_hot, vcm 1.0 V | extracted core | met |
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 177.7 ns; 94.6 dB; 76.3 and 86.5 deg; 12.96 us | extracted | met |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted | met |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model, extracted | met |
+| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 109.8 % | 109.8 %, tt; 102.9 %, ff_hot; 102.0 %, ss_cold | extracted | **missed** (pending) |
+| forward body bias, same devices and run | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted | met |
+| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | 102.9 %, ff_hot | extracted | **missed** (pending) |
+| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.017 uA | tt only | extracted | met |
+| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted | met |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted | met |
+| vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted | met |
+| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted | met |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted | met |
+| wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted | met |
+| wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, vcm 0.8 V | extracted | met |
+| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, vcm 1.0 V | extracted | met |
 | core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
+| bootsw Ron at 0.45 and 1.25 V, the drawn switch alone | <= 500 Ohm | 164.0 Ohm | 281.9 Ohm, ss_hot | block | met |
+| sampler: xp against xn and bp_p against bp_n, extracted capacitance | within 0.5 fF | 0.0025 fF | 0.0025 fF, every corner | block | met |
+| vcmi buffer output resistance at 1 kHz | <= 2 kOhm | 28.1 Ohm | 78.0 Ohm, ss_hot | block | met |
 | OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
 | OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
 | OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 285.8 Ohm, ss_hot | schematic | met |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 283.4 Ohm, ss_hot | schematic | met |
 | output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
 | init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
 
-core and schematic signed off in that run (SIGNOFF PASS). rawtrack ended SIGNOFF OPEN: 35 of its
-37 rows were met, and the two missed, device_stress (tt 99.3 %, ss_cold 96.7 %, ss_hot 102.7 %,
-ff_hot 106.2 %) and body_reverse (tt 96.1 %, ss_cold 91.0 %, ss_hot 87.3 %, ff_hot 102.4 %), are
-the rows on signoff/pending, after three recorded attempts at the switch and one at the wake-up
-case (doc/failures.md, items 39 to 42 and 47; the Device stress section above says why). The drawn core passes DRC (KLayout and Magic) and LVS,
-and its area is 76,816 um2. The five planted faults were caught: a copied guard-ring line that
-ties the right PMOS cascode's well to the left cascode's source fails LVS (signoff/core.toml); a
-vbcm replica sink drawn as a whole sink half moves the output common mode out of output_cm_hold;
-a top-plate switch drawn 10 um wide instead of 1 um moves the held output at zero input (the
-model's offset) out of held_error; a preset count one period long fails the logic bench; and the
-switch that grounds iref in power-down left out of the bias draws 114.5 uA at tt in power-down
-(168.5 uA at ss_cold) and fails idd_pd (the last four in signoff/rawtrack.toml). The offset budget, term
-by term from the op bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the
-sinks, 0.239 mV for the sources and an estimated 0.109 mV for the current-factor terms (the kit
-models none, so 1 %·um is assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.600 mV,
-and 300 samples from `make montecarlo` outside CI, on commit 15af421, give 0.623 mV
-(doc/datasheet.md, Offset budget). doc/demo.png shows the sfdr bench's run at tt from that CI run,
-plotted as `make demo` plots its own: the held samples follow the input.
+bootsw, sampler, bias, core and schematic signed off in that run (SIGNOFF PASS), and signoff
+noted only the phase drivers as simulated from a schematic. rawtrack ended SIGNOFF OPEN: 35 of
+its 37 rows were met, and the two missed, device_stress (tt 109.84 %, ss_cold 101.99 %, ss_hot
+99.01 %, ff_hot 102.87 %) and body_reverse (tt 95.63 %, ss_cold 85.64 %, ss_hot 85.50 %, ff_hot
+102.87 %), are the rows on signoff/pending. device_stress is now set in the wake-up at every
+corner but ss_hot, where a floating bottom plate is pumped above vdd as vcmi and the OTA restart
+(doc/failures.md, item 54); outside the wake-up it reads 96.85 % at tt and 102.47 % at ff_hot,
+where the bound is vdd itself (items 39 to 42; the Device stress section above says why). Each
+drawn block passes DRC (KLayout and Magic) and LVS. The six planted faults were caught: a copied
+guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
+(signoff/core.toml); one Cs unit of the sampler's column typed on the wrong half fails LVS with
+five units against three (signoff/sampler.toml); a vbcm replica sink drawn as a whole sink half
+moves the output common mode out of output_cm_hold (1.319 V at ss_cold); a top-plate switch
+sized 10 um wide instead of 1 um moves the held output at zero input (the model's offset) out of
+held_error (-1207 uV at ff_hot); a preset count one period long fails the logic bench; and the
+switch that grounds iref in power-down left out of the bias draws 182.3 uA at ss_cold in
+power-down and fails idd_pd (the last four in signoff/rawtrack.toml, each patching the block's
+schematic and layout alike). The offset budget, term by term from the op bench at tt on the
+schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the sources and an
+estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is assumed),
+0.590 mV in all; the 30 fixed-seed samples give 0.527 mV, and 300 samples from `make montecarlo`
+outside CI gave 0.623 mV on commit 15af421, with only the core drawn (doc/datasheet.md, Offset
+budget). doc/demo.png shows the
+sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
+follow the input.
 
 Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
-specification's ranges (doc/failures.md, Crossings). The rows built before power-down were met
-at every crossing on commit f216392. On the circuit of 15af421 the pd and wake benches met
-every row at every crossing (idd_pd at most 6.92 uA, wake_settle at most 8.95 us), and the stress
-bench met device_stress only at ff_hot_low (99.19 %; 106.99 % at ss_cold_high the worst) and
-body_reverse at ff_hot_low and ss_hot_rclow (104.39 % at ff_cold the worst), the same misses as at
-the sign-off corners.
+specification's ranges (doc/failures.md, Crossings) on the circuits of f216392 and 15af421, with
+only the core drawn. The rows built before power-down were met at every crossing; the pd and
+wake benches met every row at every crossing, and the stress bench met device_stress only at
+ff_hot_low and body_reverse only at ff_hot_low and ss_hot_rclow. The crossings were not run
+again with the blocks extracted.
 
 ## Commands
 
 ```
 make demo       # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
 make check      # the test command: netlists, layout and extraction from source, unit tests, `signoff run` on each configuration in signoff/
-make layout     # the drawn core, build/layout/core.gds
+make layout     # the drawn blocks, build/layout/CELL.gds
+make extract    # their C-only extractions with the fingers merged, build/extracted/CELL_merged.spice
 make model      # the model alone at its typical parameters: build/model_spectrum.png, 4096 held samples
 make logic      # the sequencer's testbench around the model and its reset test, in Icarus
 make flow       # the sequencer through the stock ORFS flow, build/flow
@@ -346,7 +388,7 @@ signoff/pending, which `make check` prints at the end.
 | rtl/ | seq.sv, the sequencer |
 | model/ | rawtrack_sh.sv, the real-number model, and its Icarus testbench |
 | flow/ | the ORFS configuration, constraints and script that route seq |
-| layout/ | core.tcl (the drawn core), the finger merge of its extraction, the picture script |
+| layout/ | one script a drawn block (core.tcl, bootsw.tcl, sampler.tcl, bias.tcl, vcmibuf.tcl), the extraction's configuration, the finger merge, the picture script |
 | benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; logic/ (the sequencer's testbenches); crossings/ |
 | signoff/ | rawtrack.toml (benches, cells, the project's own rows), core.toml, schematic.toml, the locked limits, pending |
 | tests/ | unit tests of the measurement, model-fitting, logic-runner and flow-report scripts; cases/, their inputs; faults/, the planted faults |

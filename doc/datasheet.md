@@ -9,14 +9,15 @@ output common mode from the ADC's own reference. A sequencer brings it up from r
 valid once the output common mode has settled. A power-down input turns every bias off at once,
 with or without clocks, and a wake-up raises valid again after a count of its own.
 
-Every figure on this page was printed by `.ci/run` on commit 15af421 (2026-12-25, 21 min 3 s of
-wall time on this 8-core machine), in a clean clone with an empty HOME, unless its line names
-another run. Two of the project's own rows, device_stress and body_reverse, are missed at
-ff_hot (and device_stress at ss_hot) and stay open in signoff/pending; see Device stress. The source column says what was simulated:
+Every figure on this page was printed by `.ci/run` on commit 53fb1cf (2026-12-26, 17 min 30 s
+of wall time on this 8-core machine), in a clean clone with an empty HOME, unless its line names
+another run. Two of the project's own rows are missed and stay open in signoff/pending:
+device_stress at tt, ss_cold and ff_hot, and body_reverse at ff_hot; see Device stress. The source column says what was simulated:
 
 | source | meaning |
 |---|---|
-| extracted core | the whole circuit in ngspice, the core (OTA and CMFB) from the C-only extraction of its drawn layout, every other block from its xschem schematic, the sequencer in Icarus through d_cosim |
+| extracted | the whole circuit in ngspice, bootsw, the sampler, the core (OTA and CMFB), the bias and the vcmi buffer from the C-only extractions of their drawn layouts, the phase drivers from their xschem schematic, the sequencer in Icarus through d_cosim |
+| block | a drawn block alone from its C-only extraction (signoff/bootsw.toml, sampler.toml, bias.toml) |
 | schematic | the block's schematic alone (signoff/schematic.toml) |
 | rc | the core alone from its extraction with wiring resistance (signoff/core.toml) |
 | model | the real-number model, with parameters fitted at that corner |
@@ -54,22 +55,22 @@ ff_hot (and device_stress at ss_hot) and stay open in signoff/pending; see Devic
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.600 mV | tt only | extracted core |
-| mean held error at zero input, vcm 0.8, 0.9, 1.0 V | within 200 uV | -18.3 to 0.5 uV | -19.9 uV, ff_hot, vcm 1.0 V | extracted core |
-| settling of a 1.0 V step to 0.5 mV from the start of hold | <= 350 ns | 144.7 ns | 153.7 ns, ss_hot | extracted core |
-| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 105.1 dB | 94.8 dB, ss_hot | extracted core |
-| phase margin of the hold loop | >= 60 deg | 76.9 deg | 75.9 deg, ss_hot | extracted core |
-| phase margin of the common-mode loop | >= 60 deg | 88.4 deg | 87.0 deg, ss_cold | extracted core |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted core |
-| supply current, tt, 1 MS/s | <= 400 uA | 209.5 uA | tt only | extracted core |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted core |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0061 mV | 0.0104 mV, ff_hot | model and extracted core |
+| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted |
+| mean held error at zero input, vcm 0.8, 0.9, 1.0 V | within 200 uV | -17.3 to 0.5 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted |
+| settling of a 1.0 V step to 0.5 mV from the start of hold | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted |
+| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted |
+| phase margin of the hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted |
+| phase margin of the common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted |
+| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model and extracted |
 | logic bench failures | 0 | 0 | | Icarus |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS |
 | worst setup or hold slack, slow corner, 5 % derate | >= 0 ns | 1.492 ns (hold) | | ORFS |
 | worst setup or hold slack, fast corner, 5 % derate | >= 0 ns | 0.233 ns (hold) | | ORFS |
-| stretch: SFDR of 4096 coherent samples | >= 72 dB | 113.7 dB | 96.6 dB, ff_hot | model |
-| stretch: sampled noise, estimate from .noise | < 120 uVrms | 89.4 uVrms | 108.5 uVrms, ff_hot | extracted core |
+| stretch: SFDR of 4096 coherent samples | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model |
+| stretch: sampled noise, estimate from .noise | < 120 uVrms | 87.1 uVrms | 105.4 uVrms, ff_hot | extracted |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 figure is an estimate: the noise across the sampling capacitors in track, integrated over all
@@ -77,45 +78,48 @@ frequencies, added in power to the held output's noise in hold.
 
 | corner | track (uVrms) | hold (uVrms) | total (uVrms) |
 |---|---|---|---|
-| tt | 36.0 | 81.9 | 89.4 |
-| ss_cold | 30.0 | 67.5 | 73.8 |
-| ss_hot | 38.7 | 89.1 | 97.1 |
-| ff_hot | 43.9 | 99.3 | 108.5 |
+| tt | 35.1 | 79.7 | 87.1 |
+| ss_cold | 29.3 | 65.9 | 72.1 |
+| ss_hot | 37.9 | 87.1 | 94.9 |
+| ff_hot | 42.7 | 96.4 | 105.4 |
 
 ## The project's own rows
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.172 to 0.153 mV | -0.194 mV, ff_hot, vcm 0.9 V | extracted core |
-| settling at vcm 0.8 and 1.0 V | <= 350 ns | 122.4 to 154.7 ns | 168.1 ns, ss_hot, vcm 0.8 V | extracted core |
-| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 104.5 to 106.6 dB | 93.5 dB, ss_hot, vcm 1.0 V | extracted core |
-| hold-loop phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 76.8 to 76.9 deg | 75.8 deg, ss_hot, vcm 1.0 V | extracted core |
-| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.8 to 90.4 deg | 86.3 deg, ss_cold, vcm 1.0 V | extracted core |
-| power-up at vcm 0.8 and 1.0 V | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted core |
-| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted core |
-| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.813 V, ff_hot, vcm 1.0 V | extracted core |
-| output common mode, 30 mismatch samples | 0.78 to 0.82 V | 0.803 to 0.810 V | tt only | extracted core |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 69.1 deg | 68.6 deg, ss_cold | extracted core |
-| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.988 mV, ss_cold | model and extracted core |
-| device stress, largest \|VGS\|, \|VGD\| or \|VDS\|, share of max(1.95 V, vdd) | <= 100 % | 99.3 % | **106.2 %, ff_hot (missed; 102.7 % at ss_hot, missed)** | extracted core |
-| forward body bias | <= 300 mV | 201.6 mV | 204.1 mV, ff_hot | extracted core |
-| reverse body bias, share of max(1.95 V, vdd) | <= 100 % | 96.1 % | **102.4 %, ff_hot (missed)** | extracted core |
-| power-down supply current, clocks running and stopped | <= 1 uA at tt | 0.0067 to 0.016 uA | tt only | extracted core |
-| power-down supply current, every corner | <= 10 uA | 0.016 uA | 6.92 uA, ff_hot, clocks running | extracted core |
-| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted core |
-| vdd minus the iref pin in power-down | >= 0 mV | 1776 mV | 1579 mV, ss_hot | extracted core |
-| highest phase level and preset's drop in power-down | <= 100 mV | 0.391 mV | 0.578 mV, ss_cold | extracted core |
-| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 to 2.85 ns | 2.85 ns, tt | extracted core |
-| wake-up: output common mode within 2 mV from pd falling | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted core |
-| wake-up: valid after the common mode has settled | >= 0 us | 8.02 us | 7.02 us, ff_hot, clocks stopped, vcm 0.8 V | extracted core |
-| wake-up: first held sample after valid, minus +0.5 V | within 0.5 mV | -0.173 to -0.153 mV | -0.212 mV, ff_hot, clocks running, vcm 1.0 V | extracted core |
+| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted |
+| settling at vcm 0.8 and 1.0 V | <= 350 ns | 142.7 to 164.5 ns | 177.7 ns, ss_hot, vcm 0.8 V | extracted |
+| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 105.4 to 105.7 dB | 94.6 dB, ss_hot, vcm 0.8 V | extracted |
+| hold-loop phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 77.3 to 77.4 deg | 76.3 deg, ss_hot, vcm 1.0 V | extracted |
+| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.9 to 90.5 deg | 86.5 deg, ss_cold, vcm 1.0 V | extracted |
+| power-up at vcm 0.8 and 1.0 V | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted |
+| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted |
+| output common mode, 30 mismatch samples | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model and extracted |
+| device stress, largest \|VGS\|, \|VGD\| or \|VDS\|, share of max(1.95 V, vdd) | <= 100 % | **109.8 % (missed)** | **109.8 %, tt (missed; 102.9 % at ff_hot and 102.0 % at ss_cold, missed)** | extracted |
+| forward body bias | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted |
+| reverse body bias, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | **102.9 %, ff_hot (missed)** | extracted |
+| power-down supply current, clocks running and stopped | <= 1 uA at tt | 0.0076 to 0.017 uA | tt only | extracted |
+| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted |
+| vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted |
+| highest phase level and preset's drop in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted |
+| wake-up: output common mode within 2 mV from pd falling | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted |
+| wake-up: valid after the common mode has settled | >= 0 us | 8.02 us | 7.02 us, ff_hot, clocks stopped, vcm 0.8 V | extracted |
+| wake-up: first held sample after valid, minus +0.5 V | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, clocks stopped, vcm 1.0 V | extracted |
 | core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc |
 | OTA saturation margin, hold point and output extremes | >= 50 mV | 79.3 mV | 64.3 mV, ss_cold | schematic |
 | OTA open-loop gain, centre | >= 72 dB | 79.4 dB | 78.7 dB, ss_cold | schematic |
 | OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | 77.7 dB | 72.9 dB, ss_hot | schematic |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | 177.6 Ohm | 285.8 Ohm, ss_hot | schematic |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | 175.9 Ohm | 283.4 Ohm, ss_hot | schematic |
 | output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | 4.31 kOhm | 15.7 kOhm, ss_cold | schematic |
 | init preset switch Ron | <= 11 kOhm | 1.01 kOhm | 3.09 kOhm, ss_cold | schematic |
+| bootsw Ron at 0.45 and 1.25 V, the drawn switch alone | <= 500 Ohm | 164.0 Ohm | 281.9 Ohm, ss_hot | block |
+| sampler: xp against xn and bp_p against bp_n, extracted capacitance | within 0.5 fF | 0.0025 fF | 0.0025 fF, every corner | block |
+| vcmi buffer output resistance at 1 kHz | <= 2 kOhm | 28.1 Ohm | 78.0 Ohm, ss_hot | block |
 
 The wake rows ran at vcm 0.8 and 1.0 V, with the clocks running through power-down and with them
 stopped and restarted 1 us before pd falls; the pd rows with the clocks running and stopped.
@@ -144,13 +148,14 @@ at the hold point at tt on the schematic (gm ratios and beta from the operating 
 
 The input column divides by beta = 0.631. The kit models no current-factor mismatch, so that term
 is an estimate at an assumed 1 % um and is absent from the mismatch run. The 30 fixed-seed
-samples of the offset row give 0.600 mV against the budget's 0.579 mV of VT terms, and
+samples of the offset row give 0.527 mV against the budget's 0.579 mV of VT terms, and
 `make montecarlo` (300 fixed-seed samples at tt, run on commit 15af421 in the clean clone of its
-CI run, outside CI) gives 0.623 mV, with every sample's offset within -1.82 to 1.54 mV and every
-output common mode within 0.802 to 0.811 V. The samples' draws follow the device list, so they
-moved when the power-down devices went in: the same 30 seeds gave 0.608 mV on f216392, 0.664 mV on
-e22c623 and 0.600 mV on 15af421, and 300 samples gave 0.602, 0.587 and 0.623 mV on the same
-commits. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first
+CI run, outside CI, with only the core drawn) gave 0.623 mV, with every sample's offset within
+-1.82 to 1.54 mV and every output common mode within 0.802 to 0.811 V. The samples' draws follow
+the device list, so they moved when the power-down devices went in and again when the other
+blocks were drawn: the same 30 seeds gave 0.608 mV on f216392, 0.664 mV on e22c623, 0.600 mV on
+15af421 and 0.527 mV on 53fb1cf, and 300 samples gave 0.602, 0.587 and 0.623 mV on the first
+three. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first
 hold after reset was taken by input switches whose boost capacitors had never been charged; the
 phase drivers were mended (doc/failures.md, item 36) before the later runs.
 
@@ -164,19 +169,25 @@ only to compare. Figures from the same run, vcm 0.9 V:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain error (%) | -0.0294 | -0.0297 | -0.0278 | -0.0314 |
-| a2 (1/V) | -1.5e-6 | 0.01e-6 | -0.3e-6 | -1.2e-6 |
-| a3 (1/V^2) | -3.3e-5 | -1.6e-5 | -2.4e-4 | -2.4e-4 |
-| offset at the output (uV) | -9.1 | -8.3 | -7.9 | -9.9 |
-| pedestal (mV) | 0.271 | 0.141 | 0.165 | 0.347 |
-| tracking lag (ns) | 10.4 | 10.3 | 19.7 | 11.8 |
-| charge-sharing fraction | 0.249 | 0.239 | 0.215 | 0.255 |
-| tau (ns) | 20.7 | 19.4 | 21.1 | 20.8 |
-| slew (V/us) | 8.41 | 8.82 | 7.76 | 8.30 |
-| droop (mV/us) | -0.0002 | -0.0000 | -0.0003 | -0.0003 |
-| ramp_err_mv, model against transistors | 0.0061 | 0.0088 | 0.0070 | 0.0104 |
-| ramp_err_perturbed_mv, gain error raised by 0.2 % | 0.989 | 0.988 | 0.991 | 0.990 |
-| SFDR of 4096 model samples at bin 1857 (dB) | 113.7 | 120.1 | 96.7 | 96.6 |
+| gain error (%) | -0.0284 | -0.0274 | -0.0271 | -0.0307 |
+| a2 (1/V) | -1.0e-6 | -2.0e-6 | -0.2e-6 | -0.7e-6 |
+| a3 (1/V^2) | -5.9e-5 | -1.9e-4 | -2.5e-4 | -2.4e-4 |
+| offset at the output (uV) | -8.6 | -7.9 | -7.5 | -9.6 |
+| pedestal (mV) | 0.304 | 0.198 | 0.169 | 0.472 |
+| tracking lag (ns) | 10.6 | 10.3 | 20.1 | 12.1 |
+| charge-sharing fraction | 0.252 | 0.049 | 0.129 | 0.260 |
+| tau (ns) | 22.3 | 21.7 | 24.3 | 22.5 |
+| slew (V/us) | 7.85 | 50.9 | 29.4 | 7.71 |
+| droop (mV/us) | -0.0001 | -0.0000 | -0.0003 | -0.0003 |
+| ramp_err_mv, model against transistors | 0.0211 | 0.0124 | 0.0065 | 0.0080 |
+| ramp_err_perturbed_mv, gain error raised by 0.2 % | 0.989 | 0.990 | 0.990 | 0.990 |
+| SFDR of 4096 model samples at bin 1857 (dB) | 108.7 | 98.4 | 96.0 | 96.6 |
+
+At ss_cold and ss_hot the two stretched holds no longer separate charge sharing from slew: the
+fit gives a small charge-sharing fraction with a fast slew (0.049 and 50.9 V/us at ss_cold),
+where the runs with only the core drawn gave 0.24 and 8.8 V/us. Both describe the same held
+values to within the ramp comparison's 0.0124 mV, so the model is kept as fitted; the cause in
+the extracted transients was not traced.
 
 ## Sequencer
 
@@ -210,7 +221,7 @@ pd is asynchronous and needs no clock. An inverter in the bias cell makes en = n
 power-down:
 
 - the iref net is grounded by a switch, so the 10 uA from the reference goes straight to vss and
-  every mirror on that net is off; the iref pin sits at 24 mV at tt (41 mV at ss_hot), far below vdd;
+  every mirror on that net is off; the iref pin sits at 22 mV at tt (40 mV at ss_hot), far below vdd;
 - vbp and vbpc are pulled to vdd and vbnc and vbcm to vss, which turns off the OTA, the CMFB and
   the vbcm replica with no device added in the drawn core;
 - a series pfet opens the vcmi buffer's divider, and the follower's gate and vcmi are held at vss;
@@ -262,15 +273,15 @@ period at ff_hot, the slowest corner (vcm 0.8 V, clocks stopped in power-down):
 
 | period after pd falls | what happens | output common mode at the ADC instant |
 |---|---|---|
-| 1 | bias restarts; synchroniser, first flop; preset on | 0.825 V |
+| 1 | bias restarts; synchroniser, first flop; preset on | 0.808 V |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
 | 3, 4 | init: CMFB preset, outputs shorted, input switches refresh their boost capacitors | 0.801, 0.801 V |
-| 5 | run: first sample and hold | 0.818 V |
-| 6 to 9 | the CMFB brings the common mode in | 0.808, 0.803, 0.801, 0.800 V |
-| 9 | within 2 mV of its final value (0.799 V), 8.95 us after pd falls | |
+| 5 | run: first sample and hold | 0.815 V |
+| 6 to 9 | the CMFB brings the common mode in | 0.806, 0.801, 0.798, 0.797 V |
+| 9 | within 2 mV of its final value (0.796 V), 8.95 us after pd falls | |
 | 16 | valid rises, 15.98 us after pd falls; 7.02 us of margin | |
 
-The first held sample after valid is within 0.212 mV of the +0.5 V input at every corner and
+The first held sample after valid is within 0.207 mV of the +0.5 V input at every corner and
 case. The output common mode after a wake at each corner, vcm 1.0 V, clocks stopped:
 
 ![wake-up common mode](wake_cm.png)
@@ -287,27 +298,40 @@ benches/stress.py prints the worst device and its share of the bound.
 
 | corner | bound | largest \|VGS\|, \|VGD\|, \|VDS\| | forward body bias | reverse body bias |
 |---|---|---|---|---|
-| tt | 1.95 V | 99.3 % | 201.6 mV | 96.1 % |
-| ss_cold | 1.95 V | 96.7 % | 177.8 mV | 91.0 % |
-| ss_hot | 1.95 V | **102.7 %** (in the wake-up) | 200.2 mV | 87.3 % |
-| ff_hot | 1.98 V | **106.2 %** | 204.1 mV | **102.4 %** |
+| tt | 1.95 V | **109.8 %** (in the wake-up; 96.9 % outside it) | 193.5 mV | 95.6 % |
+| ss_cold | 1.95 V | **102.0 %** (in the wake-up; 93.8 % outside it) | 194.8 mV | 85.6 % |
+| ss_hot | 1.95 V | 99.0 % | 182.9 mV | 85.5 % |
+| ff_hot | 1.98 V | **102.9 %** (in the wake-up; 102.5 % outside it) | 183.6 mV | **102.9 %** |
 
-Two rows are missed and stay open in signoff/pending after three recorded attempts
-(doc/failures.md, items 39 to 42 and 47). At ff_hot the bound is vdd itself, which bootsw holds across
-M5, M2 and M7 at rest or at turn-off by design, and each clock edge kicks those nodes past it,
-by up to 122 mV (xswin's M2, gate to drain, 2.102 V at an input switch's turn-off); mid sits at vdd, so XM9's reverse body bias
-is the bound itself and the en_b edge takes it over. At ss_hot, in the wake-up, a bottom plate
-left floating is pumped to 1.98 V by the vcmi buffer's recovery while the off input switch
-stands off 2.0 V. The other rows built before power-down stay met.
+Two rows are missed and stay open in signoff/pending (doc/failures.md, items 39 to 42, 47 and
+54). In the wake-up a bottom plate left floating after the first input-switch pulse is pumped
+above vdd as vcmi and the OTA restart (to 2.12 V at tt), and the input switch's M1 stands off
+2.14 V gate to drain when its next pulse starts; this sets device_stress at tt, ss_cold and
+ff_hot, and its cure (no plate floating while vcmi and the OTA restart) is the next piece of
+work. Outside the wake-up the figure is met but at ff_hot, where the bound is vdd itself, which
+bootsw holds across M5, M2 and M7 at rest or at turn-off by design, and each clock edge kicks
+those nodes past it (xswin's M8, gate to source, 2.029 V at an edge); mid sits at vdd, so XM9's
+reverse body bias is the bound itself and the en_b edge takes it over. The figures outside the
+wake-up were read from the CI run's stress waveforms by benches/stress.py's own functions,
+split at 9.2 and 12 us, outside CI.
 
 ## Area
 
-| item | area |
+Each drawn block's layout bounding box, from its own configuration's figures:
+
+| block | area |
 |---|---|
-| drawn core (OTA and CMFB), layout bounding box | 76,816 um2 |
-| sampling capacitors, 8 MIM units of 27.24 x 27.24 um | 5,936 um2 |
-| hold load, 2 MIM units of 22.3 x 22.3 um | 995 um2 |
-| bias and vcmi buffer MIM | about 900 um2 |
+| core (OTA and CMFB) | 76,816 um2 |
+| sampler (Cs, hold load, top-plate switches, output short) | 14,534 um2 |
+| bias | 15,176 um2 |
+| vcmi buffer | 8,681 um2 |
+| bootsw, one of four | 1,750 um2 |
+| the blocks together, bootsw four times | 122,208 um2 |
+
+The sampler holds 8 Cs units of 27.24 x 27.24 um (5,936 um2 of MIM) and 2 hold-load units of
+22.3 x 22.3 um (995 um2); the vcmi buffer holds a 30 x 30 um MIM (900 um2) on its error amplifier's output. The phase drivers and the
+sequencer (599 um2 of standard cells) are not drawn yet, and neither is the macro that joins the
+blocks.
 
 ## Plots
 
@@ -326,6 +350,8 @@ and the CMFB brings it within 2 mV of its final value three to four periods late
 
 ![power-up common mode](powerup_cm.png)
 
-The drawn core (`make picture`):
+The drawn blocks (`make picture`), core, sampler, bias, vcmi buffer and bootsw:
 
 ![core layout](core_layout.png)
+![sampler layout](sampler_layout.png) ![bias layout](bias_layout.png)
+![vcmi buffer layout](vcmibuf_layout.png) ![bootsw layout](bootsw_layout.png)

@@ -288,6 +288,98 @@ Figures from `signoff sim signoff/rawtrack.toml pd --corner C --at clocks=0,1` a
     ss_hot), which moves the meaning of seq's init and the phase drivers' p1d request and so
     every timing row; it was not made in this issue.
 
+## The remaining blocks drawn
+
+bootsw, the sampler, the bias and the vcmi buffer were drawn after power-down, each checked by
+its own configuration (signoff/bootsw.toml, sampler.toml, bias.toml) and then simulated from its
+extraction in every whole-circuit row.
+
+48. **The bias's first drawing moved the OTA's sink current by 5.7 %.** The iref and vbn mirror
+    was drawn in 4.67 um units, the common divisor of the iref diode's 18.67 um and the sinks'
+    14 um, so that every device could share one centroid. A copy of the OTA's vbn-gated sink half
+    (benches/bias_sink.sp, designed at 30 uA) then read 31.62 uA on the extraction against
+    29.92 uA on the schematic at tt, because the kit's models shift the threshold with each
+    finger's width, and the core's sinks have 14 um fingers. Halving each device instead (the
+    diode 2 x 9.335 um, the sinks 2 x 7 um) still moved the sink copy by +1.2 % at ss_cold and
+    the vbp copy by -1.6 %. Fix: every mirror finger exactly as wide as in the schematic; the
+    sink copy is then within 0.05 % of the schematic at every corner and the vbp copy within
+    0.23 % (signoff sim signoff/bias.toml sink, extracted and --schematic). Single fingers can't
+    share a centroid, so the sinks stand symmetric about the diode between dummies.
+49. **The vcmi bench opened the loop of a copy of the buffer.** benches/assembly.cir drove vcmi
+    from a second vcmibuf instance whose loop the probes could open, while the buffer inside the
+    bias drove only the vbcm replica. With the bias simulated from its flat extraction, that copy
+    would have stayed a schematic, and no probe can open a loop inside an extracted netlist. Fix:
+    vcmibuf is a cell of its own at the top level (netlist/rawtrack.spice), drawn by
+    layout/vcmibuf.tcl, with its replica output cs and its error pair's input cs_in joined
+    there; the benches that held the bias alone (op, gain, switch, core_offset, pd_budget) place
+    it beside the bias, and the assembly now has one buffer, as the chip has.
+50. **Schematic patches stopped reaching the rows.** The planted circuit faults changed
+    xschem/bias.sch and xschem/sampler.sch only; with those blocks simulated from their
+    layouts, a patched schematic no longer changes what the rows simulate (signoff's own match
+    of the extraction would not see it either, since the unpatched layout still matches the
+    unpatched netlist that the rows read). Fix: each of the three patches changes the schematic
+    and the layout's device table alike, as a designer's slip in a size would, and its build is
+    `make extract`.
+51. **The bias lines restart more slowly than the wake-up budget gives them.** With the OTA's
+    gates on the bias lines (16 pF on vbp) and the sampler on vcmi, benches/bias_wake.sp reads
+    3.11 us at tt and 3.49 us at ss_hot on the schematic (3.14 and 3.52 us extracted; vbnc is the
+    last line within 2 mV) against the one to two periods that the plan's wake-up budget gives
+    the bias. The cause is vbp slewing with about 7.5 uA into its gate load after its pull-up
+    releases. The wake rows are met (wake_settle 12 us at most), because the preset and the
+    common-mode settling that follow overlap the bias's tail; no change was made in this issue,
+    and the bench stays outside CI as a design bench.
+52. **Two effects of the extraction flow, kept.** Magic writes the drawn transistors without the
+    schematic's nrd and nrs (the kit's 0.29/W of diffusion resistance), which matters only for
+    the narrow switches: the extracted bootsw reads a Ron of 164.0 Ohm at 1.25 V at tt and 187.6
+    Ohm with the two added by hand (281.9 and 304.3 Ohm at ss_hot; a copy of the bootsw_ron deck,
+    outside CI), both under 500 Ohm. Magic also counts metal4 over metal3 across each MIM unit
+    (84 aF/um2), where in silicon the MIM's top plate lies between them and shields it; each
+    side's Cs gains 262.5 fF (4.4 %) and the hold load 94.6 fF. Both are the same on both sides;
+    the simulations keep them.
+53. **vcmi sits 3 to 10 mV higher on the extraction** (+5.6 mV at tt, +10 mV at ff_hot, the bias
+    configuration's benches), from the buffer's replica diode: the schematic gives it as one
+    instance of W = 248 um in 62 fingers, and the merged extraction as 62 parallel instances of
+    W = 4 um, and the kit's models take their width terms from each instance's W. The OTA's input
+    common mode moves by that much, well inside its window.
+
+54. **The wake-up's floating bottom plate now sets device_stress at tt.** In the CI run on
+    53fb1cf the stress bench read 109.84 % at tt (99.3 % on 15af421), 101.99 % at ss_cold and
+    102.87 % at ff_hot, each in the wake-up, and 99.01 % at ss_hot (102.7 %). At tt bp_p is left at
+    1.08 V when the first p1d pulse after pd falls ends (10.5 us); vcmi then restarts with an
+    overshoot to 0.91 V and the OTA pulls xp to 1.17 V, and bp_p follows xp through Cs to 2.12 V.
+    When the next p1d pulse starts at 11.0 us the input switch's M1 stands off 2.14 V gate to
+    drain. It is the mechanism of items 42 and 47, which the extracted blocks move from ss_hot to
+    every corner but ss_hot; outside the wake-up the extraction lowered the figure (tt 96.85 %,
+    ff_hot 102.47 % against 106.2 %). The cure is the fourth review's E1 (no plate may float
+    while vcmi and the OTA restart), which is the next issue; the row stays in signoff/pending.
+
+The rows named in that issue, read again with every block but the phase drivers extracted, in
+the CI run on 53fb1cf (signoff/rawtrack.toml), against the runs on 2458d4a and 15af421, where only
+the core was drawn:
+
+| row | 2458d4a | 15af421 | 53fb1cf |
+|---|---|---|---|
+| offset_sigma, 30 samples, tt | 0.608 mV | 0.600 mV | 0.527 mV |
+| held_error, tt and worst | -18.5 uV; -20.0 uV, ff_hot, vcm 1.0 V | -18.3 uV; -19.9 uV, ff_hot, vcm 1.0 V | -17.3 uV; -19.0 uV, ff_hot, vcm 1.0 V |
+| held_gain_error, tt and worst | 0.165 mV; 0.239 mV, ss_cold, vcm 0.8 V | -0.172 to 0.153 mV; -0.194 mV, ff_hot, vcm 0.9 V | -0.169 to 0.150 mV; -0.200 mV, ff_hot, vcm 1.0 V |
+| settling, tt and worst | 144.5 ns; 151.3 ns, ss_hot | 144.7 ns; 153.7 ns, ss_hot | 157.4 ns; 166.6 ns, ss_hot |
+| pm_hold, tt and worst | 76.9 deg; 75.9 deg, ss_hot | 76.9 deg; 75.9 deg, ss_hot | 77.3 deg; 76.3 deg, ss_hot |
+| pm_cm, tt and worst | 88.5 deg; 87.3 deg, ss_cold | 88.4 deg; 87.0 deg, ss_cold | 88.6 deg; 87.2 deg, ss_cold |
+| pm_vcmi, tt and worst | | 69.1 deg; 68.6 deg, ss_cold | 66.0 deg; 66.0 deg, ss_cold |
+
+Settling is 12 to 13 ns slower, and both loops' margins are a few tenths of a degree higher,
+because the extraction loads the OTA more than the schematic's estimates did: each side's Cs
+gains 262.5 fF of metal4 over metal3 (item 52), the hold load 94.6 fF, and each bottom plate
+112 fF of wiring against the 75 fF estimate it replaced, while xp and xn keep 85 fF each against
+10 fF. held_error and held_gain_error move by less than 10 uV, as the sampler's extraction is
+symmetric (xp against xn within 0.003 fF) and its switches are mirrored. pm_vcmi fell by 3
+degrees because the assembly now has one vcmi buffer, which drives the vbcm replica's 500 um
+pair as well as the sampler (item 49); the bench opened a second copy before, whose only load
+was the sampler. The offset sigma's fall from 0.600 to 0.527 mV is inside the spread of a
+30-sample estimate (about 13 % for one standard deviation): the fixed-seed draws follow the
+device list, which the extracted blocks changed, as the power-down devices did before
+(doc/datasheet.md, Offset budget).
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
