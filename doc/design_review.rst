@@ -122,7 +122,7 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - C7
      - the leaf schematics are written by a script from device lists
      - medium
-     - every leaf cell is drawn in xschem as its wired circuit with the size reasons beside the devices, and the schematics are the sources; place.py and the device lists are gone; the short scripts that typed out the first drawings are kept in xschem/drawing/ beside them and are not run by make
+     - every leaf cell is drawn in xschem as its wired circuit with the size reasons beside the devices, and the schematics are the sources; place.py and the device lists are gone; the short scripts that typed out the first drawings were removed once later edits had left them behind (E4)
      - doc/schematics.md: each redrawn cell's netlist against the one it replaced (Netgen matches every cell uniquely with no property error, and the text is identical); lvs and drc in signoff/core.toml
    * - A1
      - ss_hot, outp at 1.05 V: the PMOS cascode keeps at most 7 mV of saturation margin

@@ -32,7 +32,6 @@ well on source} 3480 -730 0 0 0.25 0.25 {layer=8}
 T {nmos cascode, vbcm on its drain} 3440 -390 0 0 0.25 0.25 {layer=8}
 T {sink halves, the steered one
 diode-connected through the cascode} 3440 -160 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/bias.py; this schematic is the source} -500 -1050 0 0 0.25 0.25 {layer=8}
 T {Power-down switches. Each bias line is held at the rail that turns its devices off,
 so the OTA, CMFB and vbcm replica need no switch of their own} 4300 -1000 0 0 0.25 0.25 {layer=8}
 T {en, minimum size} 4300 -660 0 0 0.25 0.25 {layer=8}

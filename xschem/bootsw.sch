@@ -24,7 +24,6 @@ pgate while M8's channel charge leaves} -250 -410 0 0 0.25 0.25 {layer=8}
 T {fast M8 turn-on at turn-off} -150 -300 0 0 0.25 0.25 {layer=8}
 T {dummy, takes M11's channel
 charge off mid at turn-off} 1090 -90 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/bootsw.py; this schematic is the source} -220 -850 0 0 0.25 0.25 {layer=8}
 N -200 -660 1200 -660 {}
 N 700 -660 700 -590 {}
 N 700 -560 700 -530 {}

@@ -14,7 +14,6 @@ moves the output common mode by its ratio to Cr} 445 -105 0 0 0.25 0.25 {layer=8
 T {p2 recharges Cr to references} 50 -80 0 0 0.25 0.25 {layer=8}
 T {half-size dummies keep Cr charge exact} 460 -355 0 0 0.25 0.25 {layer=8}
 T {dummy takes both switches' cmfb charge} 1260 -150 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/cmfb.py; this schematic is the source} -100 -590 0 0 0.25 0.25 {layer=8}
 N 100 -400 100 -260 {}
 N 100 -200 100 0 {}
 N 40 -230 60 -230 {}

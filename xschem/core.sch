@@ -6,7 +6,6 @@ S {}
 E {}
 T {OTA with its common-mode feedback} -340 -420 0 0 0.6 0.6 {}
 T {cmfb and cmfb_in are joined in the assembly, so a bench can open the loop} -300 290 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/core.py; this schematic is the source} -340 -370 0 0 0.25 0.25 {layer=8}
 N -300 -40 -120 -40 {}
 N -300 40 -120 40 {}
 N 120 -40 220 -40 {}

@@ -12,7 +12,6 @@ T {pmos cascodes VOV 0.1, own wells lift vbpc} 1080 -585 0 0 0.25 0.25 {layer=8}
 T {nmos cascodes, L 3 for edge gain; wider adds fold-node C and noise} 1080 -425 0 0 0.25 0.25 {layer=8}
 T {sink halves on vbn, VOV 0.18, 14 um fingers} 1080 -225 0 0 0.25 0.25 {layer=8}
 T {pair: four 250 um2 units a side for an ABBA/BAAB quad, 5 um fingers} -560 -300 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/ota.py; this schematic is the source} -1000 -950 0 0 0.25 0.25 {layer=8}
 N -960 -760 960 -760 {}
 N -960 -60 960 -60 {}
 N 0 -760 0 -710 {}

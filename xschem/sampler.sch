@@ -11,7 +11,6 @@ T {2 um, nf=1 keeps halves equal} 980 -45 0 0 0.25 0.25 {layer=8}
 T {lvt gate conducts at 1.62 V} 1300 -150 0 0 0.25 0.25 {layer=8}
 T {hold load: 2 pF differential in two crossed 1 pF units,
 lowers the hold-phase noise for settling margin} 1760 160 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/sampler.py; this schematic is the source} -300 -710 0 0 0.25 0.25 {layer=8}
 N 0 -200 180 -200 {}
 N 180 -200 360 -200 {}
 N 360 -200 540 -200 {}

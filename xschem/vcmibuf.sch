@@ -18,7 +18,6 @@ T {weak-inversion follower,
 T {tail replica, one tail finger} 1560 -630 0 0 0.25 0.25 {layer=8}
 T {pair replica diode, 15 nA/um} 1560 -450 0 0 0.25 0.25 {layer=8}
 T {five sink fingers, 37.5 uA} 1500 -130 0 0 0.25 0.25 {layer=8}
-T {first drawn by xschem/drawing/vcmibuf.py; this schematic is the source} -200 -990 0 0 0.25 0.25 {layer=8}
 T {divider off (1.78 uA) with rref at vss,
 so the error pair is off too} 160 -780 0 0 0.25 0.25 {layer=8}
 T {follower off in power-down} 780 -290 0 0 0.25 0.25 {layer=8}

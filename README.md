@@ -383,7 +383,7 @@ signoff/pending, which `make check` prints at the end.
 
 | folder | contents |
 |---|---|
-| xschem/ | the drawn leaf schematics and their symbols; drawing/, the scripts that typed out their first drawings |
+| xschem/ | the drawn leaf schematics and their symbols |
 | netlist/ | the hand-written assembly |
 | rtl/ | seq.sv, the sequencer |
 | model/ | rawtrack_sh.sv, the real-number model, and its Icarus testbench |

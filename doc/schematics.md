@@ -6,17 +6,13 @@ device list that a script typed out as a grid of labelled devices with no wires.
 replaced those lists cell by cell, and each drawn cell was compared with the old netlist before its
 list was deleted.
 
-The first drawing of each cell was typed out by a short script of its name in xschem/drawing/,
-which places the kit's symbols and the wires at coordinates and takes the instance order and ports
-from the cell's netlist at 1a9fb41 (the folder named by $REFERENCE), so that the new netlist came
-out line for line as the old one. Each schematic says so under its title. The scripts are kept as
-the record of that first drawing and reproduce today's files from the 1a9fb41 netlists
-(`REFERENCE=/tmp/old/build/netlist python3 xschem/drawing/ota.py`, with the export made as
-below), but make never runs them: the .sch files are the sources, edited in xschem, and later
-edits are not carried back into the scripts: the sampler's hold load, the phase drivers' p1d
-request gate, the wire-load capacitors taken out of bootsw and the sampler once they were drawn,
-and the vcmi buffer moved out of the bias to the top level. The scripts therefore no longer
-reproduce bootsw, the sampler, the bias or the phase drivers.
+The first drawing of each cell was typed out by a short script that placed the kit's symbols
+and the wires at coordinates and took the instance order and ports from the cell's netlist at
+1a9fb41, so that the new netlist came out line for line as the old one. The .sch files have been
+edited in xschem since (the sampler's hold load, the phase drivers' p1d request gate, the
+wire-load capacitors taken out of the drawn blocks, the vcmi buffer moved out of the bias), so
+the scripts no longer produced what is committed and were removed; git keeps them up to the
+commit before the removal.
 
 Open a cell from the xschem folder with the kit's settings, for example
 `cd xschem && xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ota.sch`. Each cell is
