@@ -48,11 +48,132 @@ bottom plate flips onto its own OTA output through another bootstrapped switch. 
 xp - xn to zero, so outp - outn equals the sampled vip - vin by charge conservation, plus the
 OTA's offset divided by the feedback factor, with no trim.
 
-The output common mode is set by `vcmref`, the ADC's own 0.8 V common-mode reference, driven
-through 1 kOhm in every bench. It feeds only the CMFB's reference capacitors and the init preset,
-so it takes switched-capacitor charge and no DC current in hold. The CMFB's other reference,
-vbcm, comes from a quarter-scale replica of one OTA half in sampling, so vbcm is the level that
-balances the OTA with its outputs at 0.8 V and the init preset lands where the loop settles.
+## Results
+
+Every figure below was printed by the `.ci/run` of 2026-12-26 on commit 53fb1cf, in a clean
+clone with an empty HOME on this 8-core machine, which took 17 min 30 s of wall time (109 min of
+CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
+the whole circuit with bootsw, the sampler, the core, the bias and the vcmi buffer from their
+C-only extractions, merged as described under Layout, the phase drivers from their schematic and the
+sequencer in Icarus. "Schematic" marks the design rows of signoff/schematic.toml, "block" a
+drawn block's own configuration, "rc" the core's, whose extraction includes wiring resistance,
+and "model" the real-number model. doc/datasheet.md gives every figure with its corners, the
+model's parameters, the noise by phase, the offset budget and the power-down budget.
+
+| row | limit | tt | worst, where | source | status |
+|---|---|---|---|---|---|
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -17.3 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted | met |
+| phase margin, differential hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted | met |
+| phase margin, common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted | met |
+| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model, extracted | met |
+| logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
+| flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
+| worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.492 ns slow, 0.233 ns fast (hold) | ORFS | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model | met |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 87.1 uV | 105.4 uV, ff_hot | extracted | met |
+
+The project's own rows, at every corner:
+
+| row | limit | tt | worst, where | source | status |
+|---|---|---|---|---|---|
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 177.7 ns; 94.6 dB; 76.3 and 86.5 deg; 12.96 us | extracted | met |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted | met |
+| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted | met |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model, extracted | met |
+| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 109.8 % | 109.8 %, tt; 102.9 %, ff_hot; 102.0 %, ss_cold | extracted | **missed** (pending) |
+| forward body bias, same devices and run | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted | met |
+| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | 102.9 %, ff_hot | extracted | **missed** (pending) |
+| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.017 uA | tt only | extracted | met |
+| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted | met |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted | met |
+| vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted | met |
+| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted | met |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted | met |
+| wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted | met |
+| wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, vcm 0.8 V | extracted | met |
+| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, vcm 1.0 V | extracted | met |
+| core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
+| bootsw Ron at 0.45 and 1.25 V, the drawn switch alone | <= 500 Ohm | 164.0 Ohm | 281.9 Ohm, ss_hot | block | met |
+| sampler: xp against xn and bp_p against bp_n, extracted capacitance | within 0.5 fF | 0.0025 fF | 0.0025 fF, every corner | block | met |
+| vcmi buffer output resistance at 1 kHz | <= 2 kOhm | 28.1 Ohm | 78.0 Ohm, ss_hot | block | met |
+| OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
+| OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
+| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
+| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 283.4 Ohm, ss_hot | schematic | met |
+| output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
+| init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
+
+bootsw, sampler, bias, core and schematic signed off in that run (SIGNOFF PASS), and signoff
+noted only the phase drivers as simulated from a schematic. rawtrack ended SIGNOFF OPEN: 35 of
+its 37 rows were met, and the two missed, device_stress (tt 109.84 %, ss_cold 101.99 %, ss_hot
+99.01 %, ff_hot 102.87 %) and body_reverse (tt 95.63 %, ss_cold 85.64 %, ss_hot 85.50 %, ff_hot
+102.87 %), are the rows on signoff/pending. device_stress is now set in the wake-up at every
+corner but ss_hot, where a floating bottom plate is pumped above vdd as vcmi and the OTA restart
+(doc/failures.md, item 54); outside the wake-up it reads 96.85 % at tt and 102.47 % at ff_hot,
+where the bound is vdd itself (items 39 to 42; the Device stress section below says why). Each
+drawn block passes DRC (KLayout and Magic) and LVS. The six planted faults were caught: a copied
+guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
+(signoff/core.toml); one Cs unit of the sampler's column typed on the wrong half fails LVS with
+five units against three (signoff/sampler.toml); a vbcm replica sink drawn as a whole sink half
+moves the output common mode out of output_cm_hold (1.319 V at ss_cold); a top-plate switch
+sized 10 um wide instead of 1 um moves the held output at zero input (the model's offset) out of
+held_error (-1207 uV at ff_hot); a preset count one period long fails the logic bench; and the
+switch that grounds iref in power-down left out of the bias draws 182.3 uA at ss_cold in
+power-down and fails idd_pd (the last four in signoff/rawtrack.toml, each patching the block's
+schematic and layout alike). The offset budget, term by term from the op bench at tt on the
+schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the sources and an
+estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is assumed),
+0.590 mV in all; the 30 fixed-seed samples give 0.527 mV, and 300 samples from `make montecarlo`
+outside CI gave 0.623 mV on commit 15af421, with only the core drawn (doc/datasheet.md, Offset
+budget). doc/demo.png shows the
+sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
+follow the input.
+
+Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
+specification's ranges (doc/failures.md, Crossings) on the circuits of f216392 and 15af421, with
+only the core drawn. The rows built before power-down were met at every crossing; the pd and
+wake benches met every row at every crossing, and the stress bench met device_stress only at
+ff_hot_low and body_reverse only at ff_hot_low and ss_hot_rclow. The crossings were not run
+again with the blocks extracted.
+
+## Commands
+
+```
+make demo       # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
+make check      # the test command: netlists, layout and extraction from source, unit tests, `signoff run` on each configuration in signoff/
+make layout     # the drawn blocks, build/layout/CELL.gds
+make extract    # their C-only extractions with the fingers merged, build/extracted/CELL_merged.spice
+make model      # the model alone at its typical parameters: build/model_spectrum.png, 4096 held samples
+make logic      # the sequencer's testbench around the model and its reset test, in Icarus
+make flow       # the sequencer through the stock ORFS flow, build/flow
+make leakage    # the routed sequencer's leakage from the kit's Liberty, after make flow
+make pd_budget  # the power-down supply current block by block at tt and ff_hot, outside CI
+make plots      # the datasheet's plots, from the run folders that `make check` leaves
+make montecarlo # the offset bench over 300 fixed-seed mismatch samples at tt, outside CI
+make crossings  # each block's shortest bench at the crossing corners, outside CI
+```
+
+Both set themselves up on a fresh machine (a Python venv with numpy and matplotlib in build/),
+and .ci/run installs its apt packages and calls `make check`. They need the tools of this
+machine on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD
+with the ORFS flow under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off tool. signoff judges every row of signoff/rawtrack.toml (which
+includes the locked limits in signoff/rawtrack.limits.toml), of each drawn block's own
+configuration (core.toml, bootsw.toml, sampler.toml, bias.toml) and of signoff/schematic.toml at
+the corners tt, ss_cold, ss_hot and ff_hot, and its last line is its
+verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending, which `make check` prints at the end.
+
+## Blocks and start-up
 
 | block | source | ports |
 |---|---|---|
@@ -65,6 +186,12 @@ balances the OTA with its outputs at 0.8 V and the init preset lands where the l
 | phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd |
 | seq | rtl/seq.sv (synthesised by flow/) | clk (phi2) rst_n pd run init valid |
 | model | model/rawtrack_sh.sv | real vip vin, phi1 phi2 pd, real outp outn |
+
+The output common mode is set by `vcmref`, the ADC's own 0.8 V common-mode reference, driven
+through 1 kOhm in every bench. It feeds only the CMFB's reference capacitors and the init preset,
+so it takes switched-capacitor charge and no DC current in hold. The CMFB's other reference,
+vbcm, comes from a quarter-scale replica of one OTA half in sampling, so vbcm is the level that
+balances the OTA with its outputs at 0.8 V and the init preset lands where the loop settles.
 
 The start-up sequence comes from seq (rtl/seq.sv), whose flops all run on the falling edge of
 phi2, so run, init and valid only change in the 25 ns gap before phi1 rises. rst_n is asserted
@@ -255,130 +382,6 @@ than two.
 | tt_025C_1v80 | 89 | 0.43 nW | 0.24 nA |
 | ff_100C_1v95 | 89 | 1148 nW | 0.59 uA |
 
-## Results
-
-Every figure below was printed by the `.ci/run` of 2026-12-26 on commit 53fb1cf, in a clean
-clone with an empty HOME on this 8-core machine, which took 17 min 30 s of wall time (109 min of
-CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
-the whole circuit with bootsw, the sampler, the core, the bias and the vcmi buffer from their
-C-only extractions, merged as described above, the phase drivers from their schematic and the
-sequencer in Icarus. "Schematic" marks the design rows of signoff/schematic.toml, "block" a
-drawn block's own configuration, "rc" the core's, whose extraction includes wiring resistance,
-and "model" the real-number model. doc/datasheet.md gives every figure with its corners, the
-model's parameters, the noise by phase, the offset budget and the power-down budget.
-
-| row | limit | tt | worst, where | source | status |
-|---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -17.3 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted | met |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted | met |
-| phase margin, differential hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted | met |
-| phase margin, common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted | met |
-| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted | met |
-| power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted | met |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model, extracted | met |
-| logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
-| flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
-| worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.492 ns slow, 0.233 ns fast (hold) | ORFS | met |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model | met |
-| stretch: sampled noise, estimate from .noise | < 120 uV | 87.1 uV | 105.4 uV, ff_hot | extracted | met |
-
-The project's own rows, at every corner:
-
-| row | limit | tt | worst, where | source | status |
-|---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 177.7 ns; 94.6 dB; 76.3 and 86.5 deg; 12.96 us | extracted | met |
-| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted | met |
-| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted | met |
-| output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted | met |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted | met |
-| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model, extracted | met |
-| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 109.8 % | 109.8 %, tt; 102.9 %, ff_hot; 102.0 %, ss_cold | extracted | **missed** (pending) |
-| forward body bias, same devices and run | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted | met |
-| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | 102.9 %, ff_hot | extracted | **missed** (pending) |
-| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.017 uA | tt only | extracted | met |
-| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted | met |
-| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted | met |
-| vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted | met |
-| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted | met |
-| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted | met |
-| wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted | met |
-| wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, vcm 0.8 V | extracted | met |
-| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, vcm 1.0 V | extracted | met |
-| core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
-| bootsw Ron at 0.45 and 1.25 V, the drawn switch alone | <= 500 Ohm | 164.0 Ohm | 281.9 Ohm, ss_hot | block | met |
-| sampler: xp against xn and bp_p against bp_n, extracted capacitance | within 0.5 fF | 0.0025 fF | 0.0025 fF, every corner | block | met |
-| vcmi buffer output resistance at 1 kHz | <= 2 kOhm | 28.1 Ohm | 78.0 Ohm, ss_hot | block | met |
-| OTA saturation margin, hold point and output extremes, vcm 0.8 and 1.0 V | >= 50 mV | | 64.3 mV, ss_cold | schematic | met |
-| OTA open-loop gain, centre | >= 72 dB | | 78.7 dB, ss_cold | schematic | met |
-| OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | | 72.9 dB, ss_hot | schematic | met |
-| bootstrapped switch Ron, 0.45 to 1.25 V | <= 500 Ohm | | 283.4 Ohm, ss_hot | schematic | met |
-| output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
-| init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
-
-bootsw, sampler, bias, core and schematic signed off in that run (SIGNOFF PASS), and signoff
-noted only the phase drivers as simulated from a schematic. rawtrack ended SIGNOFF OPEN: 35 of
-its 37 rows were met, and the two missed, device_stress (tt 109.84 %, ss_cold 101.99 %, ss_hot
-99.01 %, ff_hot 102.87 %) and body_reverse (tt 95.63 %, ss_cold 85.64 %, ss_hot 85.50 %, ff_hot
-102.87 %), are the rows on signoff/pending. device_stress is now set in the wake-up at every
-corner but ss_hot, where a floating bottom plate is pumped above vdd as vcmi and the OTA restart
-(doc/failures.md, item 54); outside the wake-up it reads 96.85 % at tt and 102.47 % at ff_hot,
-where the bound is vdd itself (items 39 to 42; the Device stress section above says why). Each
-drawn block passes DRC (KLayout and Magic) and LVS. The six planted faults were caught: a copied
-guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
-(signoff/core.toml); one Cs unit of the sampler's column typed on the wrong half fails LVS with
-five units against three (signoff/sampler.toml); a vbcm replica sink drawn as a whole sink half
-moves the output common mode out of output_cm_hold (1.319 V at ss_cold); a top-plate switch
-sized 10 um wide instead of 1 um moves the held output at zero input (the model's offset) out of
-held_error (-1207 uV at ff_hot); a preset count one period long fails the logic bench; and the
-switch that grounds iref in power-down left out of the bias draws 182.3 uA at ss_cold in
-power-down and fails idd_pd (the last four in signoff/rawtrack.toml, each patching the block's
-schematic and layout alike). The offset budget, term by term from the op bench at tt on the
-schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the sources and an
-estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is assumed),
-0.590 mV in all; the 30 fixed-seed samples give 0.527 mV, and 300 samples from `make montecarlo`
-outside CI gave 0.623 mV on commit 15af421, with only the core drawn (doc/datasheet.md, Offset
-budget). doc/demo.png shows the
-sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
-follow the input.
-
-Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
-specification's ranges (doc/failures.md, Crossings) on the circuits of f216392 and 15af421, with
-only the core drawn. The rows built before power-down were met at every crossing; the pd and
-wake benches met every row at every crossing, and the stress bench met device_stress only at
-ff_hot_low and body_reverse only at ff_hot_low and ss_hot_rclow. The crossings were not run
-again with the blocks extracted.
-
-## Commands
-
-```
-make demo       # the whole S/H at tt on a 1.0 Vpp sine: build/demo.png, input against held output, with its SFDR
-make check      # the test command: netlists, layout and extraction from source, unit tests, `signoff run` on each configuration in signoff/
-make layout     # the drawn blocks, build/layout/CELL.gds
-make extract    # their C-only extractions with the fingers merged, build/extracted/CELL_merged.spice
-make model      # the model alone at its typical parameters: build/model_spectrum.png, 4096 held samples
-make logic      # the sequencer's testbench around the model and its reset test, in Icarus
-make flow       # the sequencer through the stock ORFS flow, build/flow
-make leakage    # the routed sequencer's leakage from the kit's Liberty, after make flow
-make pd_budget  # the power-down supply current block by block at tt and ff_hot, outside CI
-make plots      # the datasheet's plots, from the run folders that `make check` leaves
-make montecarlo # the offset bench over 300 fixed-seed mismatch samples at tt, outside CI
-make crossings  # each block's shortest bench at the crossing corners, outside CI
-```
-
-Both set themselves up on a fresh machine (a Python venv with numpy and matplotlib in build/),
-and .ci/run installs its apt packages and calls `make check`. They need the tools of this
-machine on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD
-with the ORFS flow under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, and
-`signoff`, the project's sign-off tool. signoff judges every row of signoff/rawtrack.toml (which
-includes the locked limits in signoff/rawtrack.limits.toml), signoff/core.toml and
-signoff/schematic.toml at the corners tt, ss_cold, ss_hot and ff_hot, and its last line is its
-verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-signoff/pending, which `make check` prints at the end.
-
 ## Repository
 
 | folder | contents |
@@ -390,6 +393,6 @@ signoff/pending, which `make check` prints at the end.
 | flow/ | the ORFS configuration, constraints and script that route seq |
 | layout/ | one script a drawn block (core.tcl, bootsw.tcl, sampler.tcl, bias.tcl, vcmibuf.tcl), the extraction's configuration, the finger merge, the picture script |
 | benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; logic/ (the sequencer's testbenches); crossings/ |
-| signoff/ | rawtrack.toml (benches, cells, the project's own rows), core.toml, schematic.toml, the locked limits, pending |
+| signoff/ | rawtrack.toml (benches, cells, the project's own rows), the drawn blocks' own configurations, schematic.toml, the locked limits, pending |
 | tests/ | unit tests of the measurement, model-fitting, logic-runner and flow-report scripts; cases/, their inputs; faults/, the planted faults |
 | doc/ | datasheet.md, design_review.rst (review findings and their tests), failures.md, schematics.md (the redrawn cells against the netlists they replaced), plots |
