@@ -117,6 +117,18 @@ def wake(folder):
     print(f"first sample after valid at {instant * 1e6:.3f} us")
 
 
+def powerup_ramp(folder):
+    samples = read_columns(os.path.join(folder, "powerup_ramp_samples.txt"),
+                           ["instant", "cm", "ready", "valid_rise"])
+    ready = samples["ready"][0]
+    settle, final = settled_since(samples["instant"], samples["cm"], ready, 2e-3)
+    valid = samples["valid_rise"][0] - ready
+    print(f"cm_final_v = {final:.5f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"valid_us = {valid * 1e6:.3f}")
+    print(f"valid_margin_us = {(valid - settle) * 1e6:.3f}")
+
+
 def sfdr(folder):
     samples = read_columns(os.path.join(folder, "sfdr_held.txt"), ["held"])["held"]
     if len(samples) != SFDR_COUNT:
@@ -127,7 +139,8 @@ def sfdr(folder):
     print(f"largest spur in bin {spur_bin}")
 
 
-BENCHES = {"step": step, "powerup": powerup, "sfdr": sfdr, "wake": wake}
+BENCHES = {"step": step, "powerup": powerup, "powerup_ramp": powerup_ramp, "sfdr": sfdr,
+           "wake": wake}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -178,10 +178,39 @@ class Wake(unittest.TestCase):
             self.assertNotEqual(run("wake", folder).returncode, 0)
 
 
+class PowerupRamp(unittest.TestCase):
+    instants = 100.955e-6 + np.arange(39) * 1e-6
+
+    def record(self, folder, cm, valid_rise):
+        write(os.path.join(folder, "powerup_ramp_samples.txt"),
+              {"instant": self.instants, "cm": cm, "ready": np.full(39, 100e-6),
+               "valid_rise": np.full(39, valid_rise)})
+        result = run("powerup_ramp", folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+    def test_valid_after_settling(self):
+        # the common mode is 10 mV off for the first ten samples, settled from the one at 110.955 us
+        cm = 0.8 + 0.01 * (self.instants < 110e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            figures = self.record(folder, cm, 133.98e-6)
+        self.assertEqual(figures["settle_us"], "10.955")
+        self.assertEqual(figures["valid_us"], "33.980")
+        self.assertEqual(figures["valid_margin_us"], "23.025")
+        self.assertEqual(figures["cm_final_v"], "0.80000")
+
+    def test_valid_on_the_ramp_reads_negative(self):
+        cm = 0.8 + 0.38 * np.exp(-(self.instants - 100e-6) / 1.5e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            figures = self.record(folder, cm, 83.98e-6)
+        self.assertEqual(figures["valid_us"], "-16.020")
+        self.assertLess(float(figures["valid_margin_us"]), -16.02)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            for bench in ("step", "powerup", "sfdr", "wake"):
+            for bench in ("step", "powerup", "powerup_ramp", "sfdr", "wake"):
                 result = run(bench, folder)
                 self.assertNotEqual(result.returncode, 0)
                 self.assertNotIn(" = ", result.stdout)

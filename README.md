@@ -200,6 +200,8 @@ reset. After the release, init holds the CMFB preset (outputs shorted, Cc charge
 vbcm) for four periods, run then starts sampling, and valid rises 28 periods later. That is more
 than twice the worst power-up figure measured with the sequencer in (12.96 us from the supply at
 ff_hot, vcm 0.8 V), so valid is safe even when rst_n is released as soon as the supply is up.
+rst_n must be held low until vdd is within its range (the chip's power-on reset), because seq
+counts from the release and would otherwise raise valid before a slowly ramping supply is up.
 In the whole-circuit benches seq runs in Icarus inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
 rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low.
 Through reset and init they keep the outputs shorted and p2 low but still open the input

@@ -210,6 +210,26 @@ never reaches a switch while rst_n is low or pd high. Through reset and init the
 shorted and p2 low, but the input switches still open once a period, so their boost capacitors
 are charged before the first sample.
 
+rst_n must be held low until vdd is within its range (the chip's power-on reset). seq counts periods
+from the release and knows nothing of the supply, and with rst_n tied to a slowly ramping supply
+valid can rise before the supply is up. The powerup_ramp bench (benches/powerup_ramp.sp) ramps vdd
+from 0 to its corner value in 100 us with the clocks running, releases rst_n at the end of the ramp
+and samples the output common mode once a period at the ADC instant, at vcm 0.8 V. Its row,
+powerup_ramp_valid, asks for valid to rise after the common mode has settled within 2 mV. Times are
+from the end of the ramp (`signoff sim signoff/rawtrack.toml powerup_ramp --corner ss_cold`, and
+ff_hot, on the drawn blocks' C-only extractions with phases from its schematic):
+
+| corner | common mode within 2 mV | valid rises | margin | final common mode |
+|---|---|---|---|---|
+| ss_cold | 9.96 us | 33.98 us | 24.02 us | 0.7996 V |
+| ff_hot | 10.96 us | 33.98 us | 23.02 us | 0.7963 V |
+
+The same bench with rst_n rising with the supply (`--at por=0`, ss_cold) shows the case that the
+requirement rules out. The release is seen halfway up the ramp (the logic's input threshold in the
+benches is half the corner's vdd), and valid rises 16.02 us before the end of it, while the common
+mode is still 1.18 V at the first sample after the ramp and settles within 2 mV only 10.96 us after
+the ramp ends (margin -26.98 us).
+
 Synthesis in the stock ORFS flow on sky130hd gives the sequencer 51 cells in 599 um2 of
 standard-cell area (89 cells after routing, with taps and buffers). After routing, setup slack is
 17.10 ns at the slow corner and 18.83 ns at the fast one; the slack rows above take the worst of
