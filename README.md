@@ -133,8 +133,7 @@ schematic and layout alike). The offset budget, term by term from the op bench a
 schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the sources and an
 estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is assumed),
 0.590 mV in all; the 30 fixed-seed samples give 0.527 mV, and 300 samples from `make montecarlo`
-outside CI gave 0.623 mV on commit 15af421, with only the core drawn (doc/datasheet.md, Offset
-budget). doc/demo.png shows the
+on commit 53fb1cf, outside CI, give 0.587 mV (doc/datasheet.md, Offset budget). doc/demo.png shows the
 sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
 follow the input.
 

@@ -377,7 +377,8 @@ degrees because the assembly now has one vcmi buffer, which drives the vbcm repl
 pair as well as the sampler (item 49); the bench opened a second copy before, whose only load
 was the sampler. The offset sigma's fall from 0.600 to 0.527 mV is inside the spread of a
 30-sample estimate (about 13 % for one standard deviation): the fixed-seed draws follow the
-device list, which the extracted blocks changed, as the power-down devices did before
+device list, which the extracted blocks changed, as the power-down devices did before. 300
+samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 mV on 15af421
 (doc/datasheet.md, Offset budget).
 
 ## Crossings
