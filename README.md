@@ -203,9 +203,12 @@ rst_n must be held low until vdd is within its range (the chip's power-on reset)
 counts from the release and would otherwise raise valid before a slowly ramping supply is up.
 In the whole-circuit benches seq runs in Icarus inside ngspice through d_cosim (`make netlist` compiles it), and the phase drivers gate run with
 rst_n and with init, so an unknown from the logic never reaches a switch while rst_n is low.
-Through reset and init they keep the outputs shorted and p2 low but still open the input
-switches once a period, so the switches' boost capacitors are charged before the first sample,
-which is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
+While rst_n is low they keep the outputs shorted and p2 low but still open the input switches
+once a period, so the switches' boost capacitors are charged before the first sample. From a
+release of rst_n or pd until run starts, the input switches stay closed together with the
+top-plate switches, so no sampling-capacitor plate floats while vcmi and the OTA restart (a
+floating bottom plate was pumped above vdd in a wake-up; doc/failures.md, item 55). The first
+sample is taken 7 us after the benches release rst_n. The core's cmfb and cmfb_in pins are
 joined in the assembly and kept apart in the cell so that the loop bench can open the
 common-mode loop, and so are the vcmi buffer's cs and cs_in, for the vcmi bench.
 
@@ -247,7 +250,7 @@ on 15af421, vcm 0.8 V, clocks stopped in power-down):
 |---|---|---|
 | 1 | bias restarts; synchroniser, first flop | 0.825 V (preset on, the OTA restarting) |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
-| 3, 4 | init (CMFB preset), outputs shorted, input switches refresh their boost capacitors | 0.801, 0.801 V |
+| 3, 4 | init (CMFB preset), outputs shorted, input and top-plate switches closed | 0.801, 0.801 V |
 | 5 to 9 | run; the CMFB brings the common mode in | 0.818 to 0.800 V (vcm 0.8 V) |
 | 9 | within 2 mV of its final value, 8.95 us after pd falls | |
 | 16 | valid rises, 15.98 us after pd falls | |

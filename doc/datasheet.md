@@ -205,9 +205,11 @@ reaches its value. The wake count is more than twice the worst settling after ru
 wake bench (8.95 us from pd falling at ff_hot, five periods after run); valid rises 15.98 us
 after pd falls. run and init change only in the 25 ns gap between phi2 falling and phi1 rising,
 and the phase drivers gate run with rst_n, pd and init, so an unknown level from the logic
-never reaches a switch while rst_n is low or pd high. Through reset and init the outputs stay
+never reaches a switch while rst_n is low or pd high. While rst_n is low the outputs stay
 shorted and p2 low, but the input switches still open once a period, so their boost capacitors
-are charged before the first sample.
+are charged before the first sample. From a release of rst_n or pd until run starts the input
+switches stay closed together with the top-plate switches, so no sampling-capacitor plate floats
+while vcmi and the OTA restart.
 
 rst_n must be held low until vdd is within its range (the chip's power-on reset). seq counts periods
 from the release and knows nothing of the supply, and with rst_n tied to a slowly ramping supply
@@ -294,7 +296,7 @@ period at ff_hot, the slowest corner (vcm 0.8 V, clocks stopped in power-down):
 |---|---|---|
 | 1 | bias restarts; synchroniser, first flop; preset on | 0.808 V |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
-| 3, 4 | init: CMFB preset, outputs shorted, input switches refresh their boost capacitors | 0.801, 0.801 V |
+| 3, 4 | init: CMFB preset, outputs shorted, input and top-plate switches closed | 0.801, 0.801 V |
 | 5 | run: first sample and hold | 0.815 V |
 | 6 to 9 | the CMFB brings the common mode in | 0.806, 0.801, 0.798, 0.797 V |
 | 9 | within 2 mV of its final value (0.796 V), 8.95 us after pd falls | |

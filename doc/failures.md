@@ -381,6 +381,38 @@ device list, which the extracted blocks changed, as the power-down devices did b
 samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 mV on 15af421
 (doc/datasheet.md, Offset budget).
 
+## Wake-up and the input switch's turn-off
+
+55. **The wake-up's floating plate (the fourth review's E1), fixed.** Items 42, 47 and 54
+    traced the stress misses of the wake-up to a bottom plate left floating after a p1d pulse
+    while vcmi and the OTA restart. Fix: the phase drivers' phi1 inverter, which fed the p1d
+    request, became a gate, phi1_hold_b = not(phi1 or (rst_n and preset)), so from a release of
+    rst_n or pd until run is latched the input switches stay closed together with the top-plate
+    switches, and both plates are held while vcmi and the OTA restart. While rst_n is low the
+    switches still pulse once a period, so every bench starts with the boost capacitors charged;
+    seq and the model are unchanged (seq keeps init high through reset and the synchroniser, so it
+    has no signal for its release without a new port). The series devices are twice as wide, so
+    the run-mode edges stay as they were (p1e to p1d fall delay 2.23 to 2.29 ns at tt). The
+    boost capacitors are no longer refreshed during init; the boosted gate held 2.901 V over the
+    6.5 us hold at tt. Stress bench on the extracted blocks (`signoff sim signoff/rawtrack.toml
+    stress --corner C`, from the working tree after commit 70d3170): tt 109.84 to 96.98 %, ss_cold
+    101.99 to 93.80 %, ss_hot 99.01 to 87.68 %, each now set outside the wake-up; ff_hot 102.87 to
+    102.63 %, set by the phase drivers' own edge at pd exit (p1d_b at 2.024 V, the review's E3).
+    The wake, power-up, pd, zero and step benches and the logic bench were met at tt and one
+    other corner each with the change.
+56. **The input switch's turn-off order (E2), recorded.** At ff_hot M3 grounds the boost
+    capacitor's bottom plate while M2 still conducts, so the input net behind its 1 kOhm dips
+    and M2 stands off 2.010 V gate to drain (with the fix of item 55; vin dips to 0.942 V for
+    about 0.3 ns). The sample is frozen earlier, at p1e, so no row moves. Discharging the gate
+    first does not work in this switch: M5 holds the gate to top until bot is grounded, and M7
+    pulls pgate down with bot. Four attempts, each on a copy of the extracted stress run at ff_hot
+    with bootsw edited, outside CI: a local pfet from top to pgate (2.018 V, device_stress
+    102.60 %); M3 0.5 um wide (1.837 V, but the turn-on edge then gives M4 2.04 V gate to source,
+    103.32 %); M3 1 um wide (1.909 V, 103.25 %); M3's gate through 20 kOhm of res_high_po (1.954
+    V, 102.33 %, tt 94.96 %, ss_cold 89.18 %). None reverses the order, and none was drawn; the
+    last is the candidate for a later change to bootsw, once it has been run through bootsw_ron,
+    switch_ron, sfdr, held_error and LVS.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
