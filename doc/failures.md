@@ -395,7 +395,7 @@ samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 m
     the run-mode edges stay as they were (p1e to p1d fall delay 2.23 to 2.29 ns at tt). The
     boost capacitors are no longer refreshed during init; the boosted gate held 2.901 V over the
     6.5 us hold at tt. Stress bench on the extracted blocks (`signoff sim signoff/rawtrack.toml
-    stress --corner C`, from the working tree after commit 70d3170): tt 109.84 to 96.98 %, ss_cold
+    stress --corner C`, on commit 53fb1cf with this change, outside CI): tt 109.84 to 96.98 %, ss_cold
     101.99 to 93.80 %, ss_hot 99.01 to 87.68 %, each now set outside the wake-up; ff_hot 102.87 to
     102.63 %, set by the phase drivers' own edge at pd exit (p1d_b at 2.024 V, the review's E3).
     The wake, power-up, pd, zero and step benches and the logic bench were met at tt and one
