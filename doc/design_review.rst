@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed (R1 to R10). A second reading o
 four cases (S1 to S4), the first cut was reviewed after it landed (C1 to C7), and the revised
 plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). The built
 specification was then reviewed (D1 to D4), and so was the plan for power-down, device stress and
-the remaining layouts (B1 to B5). Each row gives
+the remaining layouts (B1 to B5). A fourth review, with the blocks drawn, added E1 to E5. Each row gives
 the failing case, its severity, the fix (or the reason there is none) and the test or run that
 covers it. "Pending" means the part the row needs is not built yet and the item stands in
 ``signoff/pending``.
@@ -194,3 +194,28 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - medium
      - vcmref is the power-down output level, through the existing preset switches, which pd forces on asynchronously in the phase drivers while it forces p1, p1e, p1d and p2 off; no device is added on outp, outn, xp or xn
      - rows out_pd and switches_pd with the clocks running and stopped
+   * - E1
+     - ss_hot, wake-up of the stress bench: the input switches' bottom plates float between p1d pulses while the top plates follow vcmi's restart, so one is pumped from 1.25 V to 1.98 V with vdd at 1.62 V and the off switch stands off 2.00 V (device_stress 102.7 %); with the blocks extracted the same case read 109.84 % at tt
+     - high
+     - from a release of rst_n or pd until run is latched the phase drivers hold the input switches closed together with the top-plate switches, so no plate floats while vcmi and the OTA restart; seq and the model are unchanged (doc/failures.md, items 42, 47, 54 and 55)
+     - row device_stress at every corner with the stress bench's wake case as before; the wake, power-up and pd rows; the logic bench
+   * - E2
+     - ff_hot, an input switch's turn-off: M3 grounds the boost capacitor's bottom plate while M2 still conducts, the input net dips behind its 1 kOhm for about 0.3 ns and M2 stands off 2.01 V gate to drain
+     - low
+     - none made: discharging the gate first does not work in this switch (M5 holds the gate to top until bot is grounded); four attempts recorded with their figures, the best a 20 kOhm gate resistor on M3 (1.954 V), not drawn yet; the sample is frozen at p1e, so no row moves
+     - doc/failures.md, item 56 (stress waveforms at ff_hot, outside CI)
+   * - E3
+     - ff_hot, every edge: the bound is vdd itself, which the constant-VGS switch holds across M2, M5 and M7 and XM9's body at rest by design, and the phase drivers' edges overshoot vdd by 30 to 70 mV
+     - medium
+     - none short of a boost voltage below vdd at the high supply and slower driver edges; the two rows stay pending at ff_hot with this analysis and their best figures
+     - rows device_stress and body_reverse at ff_hot (``signoff/pending``)
+   * - E4
+     - xschem/drawing/ typed out the first drawings and no longer produced what is committed
+     - low
+     - the scripts and the schematics' notes that named them were removed; git keeps them
+     - none needed
+   * - E5
+     - ss_cold, vcm 0.8 V, a 100 us supply ramp with rst_n rising with the supply: the release is seen halfway up the ramp and valid rises 16 us before vdd reaches 1.62 V, with the output common mode still at 1.18 V
+     - medium
+     - the datasheet requires rst_n held low until vdd is within its range (the chip's power-on reset); seq is unchanged
+     - row powerup_ramp_valid (benches/powerup_ramp.sp, rst_n released at the end of a 100 us ramp) at ss_cold and ff_hot; the failing case with ``--at por=0``, outside CI
