@@ -152,8 +152,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - D1
      - the drawn core is 76,816 um2 for 7,136 um2 of gate area (9.3 %), and its wires and their coupling scale with it
      - medium
-     - open: the core is to be compacted to at most 30,000 um2 with its matching kept when the remaining blocks are drawn
-     - not built yet: core.area_um2 and every row on the new extraction
+     - the core's tiers stand in three rows side by side and its tracks run only as far as their devices: 27,143 um2 with the pair's common-centroid array, the sinks', sources' and cascodes' common centroids, the guard rings, equal inp and inn and no output-to-input coupling kept
+     - the [[goal]] on core.area_um2 (at most 30,000 um2) and core_offset with rc in signoff/core.toml, the planted layout fault; every row of signoff/rawtrack.toml on the new extraction
    * - D2
      - ss_cold, input at 1.25 V: bootsw's XM9 stands off 2.026 V drain to source at the turn-off edge, and no check looks at device voltages
      - high

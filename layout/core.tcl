@@ -15,9 +15,9 @@ set devices {
     DS    pfet  40    6     4  1    vdd    vdd      vdd
     MC1   pfet  100   1     1  20   outn   vbpc     sn
     MC2   pfet  100   1     1  20   outp   vbpc     sp
-    MK1   nfet  80    3     2  8    outn   vbnc     fn
-    MK2   nfet  80    3     2  8    outp   vbnc     fp
-    DK    nfet  20    3     2  2    vss    vss      vss
+    MK1   nfet  80    3     4  4    outn   vbnc     fn
+    MK2   nfet  80    3     4  4    outp   vbnc     fp
+    DK    nfet  20    3     4  1    vss    vss      vss
     MN1a  nfet  56    7     2  2    fn     vbn      vss
     MN2a  nfet  56    7     2  2    fp     vbn      vss
     MN1b  nfet  56    7     2  2    fn     cmfb_in  vss
@@ -50,29 +50,38 @@ set capacitors {
     Cr2   12  12  rbn   ran
 }
 
-# tiers from the bottom up; "|" leaves room for a well between units
+# unit rows of each tier; "|" leaves room for a well between units
 set tiers {
-    caps     {Cc2 Cr2 Cr1 Cc1}
-    switches {I2 S6 S2 D3 S8 S4 D5 D1 I3 D4 S3 S7 D2 S1 S5 I1}
-    sink2    {DN MN1b MN2a MN2b MN1a DN}
-    sink1    {DN MN1a MN2b MN2a MN1b DN}
-    casn     {DK MK1 MK2 MK2 MK1 DK}
-    casp     {MC1 | MC2}
-    sources2 {DS MS2 MS1 MT MT MT MT MS1 MS2 DS}
-    sources1 {DS MS1 MS2 MT MT MT MT MS2 MS1 DS}
+    sinks    {DN MN1b MN2a MN2b MN1a DN DN MN1a MN2b MN2a MN1b DN}
     pair4    {DP MP2b MP1b MP1a MP2a DP}
     pair3    {DP MP1b MP2b MP2a MP1a DP}
     pair2    {DP MP2a MP1a MP1b MP2b DP}
     pair1    {DP MP1a MP2a MP2b MP1b DP}
+    caps     {Cc2 Cr2 Cr1 Cc1}
+    switches {I2 S6 S2 D3 S8 S4 D5 D1 I3 D4 S3 S7 D2 S1 S5 I1}
+    casn2    {DK MK2 MK1 MK1 MK2 DK}
+    casn1    {DK MK1 MK2 MK2 MK1 DK}
+    casp     {MC1 | MC2}
+    sources2 {DS MS2 MS1 MT MT MT MT MS1 MS2 DS}
+    sources1 {DS MS1 MS2 MT MT MT MT MS2 MS1 DS}
+}
+
+# floorplan: rows from the bottom up, each a list of stacks side by side and a
+# stack's tiers from the bottom up
+set floorplan {
+    {sinks   {sinks}}
+    {pair    {pair4 pair3 pair2 pair1}  output {caps switches casn2 casn1 casp}}
+    {sources {sources2 sources1}}
 }
 
 # guard rings: net, tier, first and last unit (end = last); one a tier keeps every
-# diffusion within 15 um of a tap
+# diffusion within 15 um of a tap, and rings of one net and width stacked in a
+# stack share their edge
 set rings {
+    vss   sinks     0 end
     vss   switches  0 end
-    vss   sink2     0 end
-    vss   sink1     0 end
-    vss   casn      0 end
+    vss   casn2     0 end
+    vss   casn1     0 end
     sn    casp      0 0
     sp    casp      1 1
     vdd   sources2  0 end
@@ -83,29 +92,63 @@ set rings {
     tail  pair1     0 end
 }
 
-# spine columns from the array outward; the right side mirrors the left
-set left_columns {outn ran rbn cmfb vcmo vbcm init p1 p1_b p2 p2_b vss vbn cmfb_in vbnc vbpc sn vbp vdd fn tail inp}
+# metal3 lanes beside each stack, from the stack outward, with the tiers whose
+# tracks each one joins; the right side mirrors the left. The inputs keep next to
+# the pair, and the outputs next to their own stack, well apart from them.
+set lanes {
+    pair {
+        inp   pair*
+        fn    {pair* sinks}
+        tail  {pair* sources*}
+    }
+    output {
+        outn  {caps switches casn* casp}
+        ran   {caps switches}
+        rbn   {caps switches}
+        cmfb  {caps switches}
+        vbnc  casn*
+        fn    {casn* sinks}
+        sn    {casp sources*}
+        vss   {switches casn* sinks}
+    }
+    sources {
+        vdd   sources*
+        vbp   sources*
+    }
+}
 set mirror {inp inn fn fp sn sp outn outp ran rap rbn rbp}
 
-# track order in a channel from the bottom up; swapped tiers exchange each
+# track order in a tier from the bottom up; swapped tiers exchange each
 # differential pair, so the inputs see the same neighbours over the pair array
-set track_order {vss vdd tail fn inp outn sn ran rbn vbp vbpc vbn vbnc cmfb_in cmfb
-    vcmo vbcm init p1 p1_b p2 p2_b rbp rap sp outp inn fp}
+set track_order {vss vdd fn inp outn sn ran rbn vbp vbpc vbn vbnc cmfb_in cmfb
+    vcmo vbcm init p1 p1_b p2 p2_b rbp rap sp outp inn fp tail}
 set swapped {pair2 pair4}
-set wide_nets {vdd vss tail}
+
+# straps that carry current are wide: net, tiers and width. The sinks' vss and
+# folding-node straps set the core's offset with wiring resistance (-31 uV with
+# 2 um vss and 0.6 um fn and fp, -11 uV as here).
+set wide_tracks {
+    vdd   sources*          2.0
+    tail  {pair* sources*}  2.0
+    vss   sinks             5.0
+    fn    sinks             2.0
+    fp    sinks             2.0
+}
+set wide_lanes {vdd vss tail fn fp}
 set ports {inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss}
 
 # geometry in um
 set track_width 0.6
-set wide_track 2.0
-set track_space 0.4
-set column_width 0.6
-set wide_column 2.0
-set column_space 0.6
+set track_space 0.3
+set lane_width 0.6
+set wide_lane 2.0
+set lane_space 0.5
+set lane_gap 1.2
+set stack_gap 2.0
 set unit_gap 0.6
 set well_gap 6.0
 set cap_gap 2.5
-set ring_gap 5.0
+set ring_gap 3.0
 set ring_margin 1.2
 
 set generators {
@@ -169,45 +212,53 @@ proc cap_cell {w l} {
     return $name
 }
 
-proc width_of {net kind} {
-    global wide_nets track_width wide_track column_width wide_column
-    set wide [expr {[lsearch $wide_nets $net] >= 0}]
-    if {$kind eq "track"} { return [expr {$wide ? $wide_track : $track_width}] }
-    return [expr {$wide ? $wide_column : $column_width}]
+proc matches {name patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} { return 1 }
+    }
+    return 0
+}
+
+proc track_width {net tier channel} {
+    global wide_tracks track_width
+    foreach {wide tiers width} $wide_tracks {
+        if {$channel eq "body" && $wide eq $net && [matches $tier $tiers]} { return $width }
+    }
+    return $track_width
+}
+
+proc lane_width {net} {
+    global wide_lanes lane_width wide_lane
+    return [expr {[lsearch $wide_lanes $net] >= 0 ? $wide_lane : $lane_width}]
+}
+
+proc partner {net} {
+    global mirror
+    set index [lsearch $mirror $net]
+    if {$index < 0} { return $net }
+    return [lindex $mirror [expr {$index ^ 1}]]
 }
 
 # stack tracks upward from y
-proc channel {nets y swap} {
-    global track_order track_space mirror
+proc channel {tier kind nets y swap} {
+    global track_order track_space
     set placed {}
     foreach net $track_order {
-        set index [lsearch $mirror $net]
-        if {$swap && $index >= 0} { set net [lindex $mirror [expr {$index ^ 1}]] }
+        if {$swap} { set net [partner $net] }
         if {[lsearch $nets $net] < 0} { continue }
-        set w [width_of $net track]
+        set w [track_width $net $tier $kind]
         dict set placed $net [+ $y [/ $w 2.0]]
         set y [expr {$y + $w + $track_space}]
     }
     foreach net $nets {
-        if {![dict exists $placed $net]} { error "no column for net $net" }
+        if {![dict exists $placed $net]} { error "no track for net $net" }
     }
     return [list $placed $y]
 }
 
-# side of the spine a net uses
-proc sides {net} {
-    global mirror
-    set partner [lsearch $mirror $net]
-    if {$partner >= 0} {
-        return [expr {$partner % 2 == 0 ? "left" : "right"}]
-    }
-    return both
-}
-
 # record a connection on a track
-proc connect {channel net x} {
+proc connect {key x} {
     global reach
-    set key "$channel,$net"
     if {![info exists reach($key)]} { set reach($key) [list $x $x]; return }
     lassign $reach($key) lo hi
     set reach($key) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
@@ -225,47 +276,72 @@ foreach {name W L top bottom} $capacitors {
     set device($name) [list cell [cap_cell $W $L] top $top bottom $bottom]
 }
 
-load core
-box values 0 0 0 0
-
-# ---- tiers ---------------------------------------------------------------
-
-set y 0.0
-set previous_ring ""
+# tier widths, ring nets and units
 foreach {tier pattern} $tiers {
-    set ring_of_tier ""
-    foreach {net member first last} $rings {
-        if {$member eq $tier} { set ring_of_tier $net }
-    }
-    if {$previous_ring ne "" || $ring_of_tier ne ""} { set y [+ $y $ring_gap] }
-    set previous_ring $ring_of_tier
-    set tier_bottom($tier) $y
-
-    # tier width and the nets of its channels
     set gap [expr {$tier eq "caps" ? $cap_gap : $unit_gap}]
     set width 0.0
     set count 0
-    set body_nets {}
-    set gate_nets {}
     foreach token $pattern {
         if {$token eq "|"} { set width [+ $width $well_gap]; continue }
         lassign [dict get $geometry([dict get $device($token) cell]) bbox] bx0 by0 bx1 by1
         set width [expr {$width + $bx1 - $bx0 + ($count > 0 ? $gap : 0)}]
         incr count
-        if {$tier eq "caps"} {
-            lappend body_nets [dict get $device($token) top] [dict get $device($token) bottom]
-        } else {
-            lappend body_nets [dict get $device($token) drain] [dict get $device($token) source]
-            lappend gate_nets [dict get $device($token) gate]
-        }
     }
-    if {$ring_of_tier ne ""} { lappend body_nets $ring_of_tier }
-    set swap [expr {[lsearch $swapped $tier] >= 0}]
-    lassign [channel [lsort -unique $body_nets] $y $swap] body_tracks y
-    set tracks($tier,body) $body_tracks
-    set base [+ $y [expr {$tier eq "caps" ? $cap_gap : 1.0}]]
+    set tier_width($tier) $width
+    set ring_nets($tier) {}
+}
+foreach {net tier first last} $rings { lappend ring_nets($tier) $net }
 
-    set x [expr {-$width / 2.0}]
+load core
+box values 0 0 0 0
+
+# ---- one tier: units, tracks over them (or below, where they do not fit) and gate tracks
+
+proc draw_tier {tier xc y} {
+    global tiers device geometry swapped ring_nets tier_width tracks unit_box used
+    global cap_gap unit_gap well_gap track_space
+    set pattern [dict get $tiers $tier]
+    set gap [expr {$tier eq "caps" ? $cap_gap : $unit_gap}]
+    set swap [expr {[lsearch $swapped $tier] >= 0}]
+
+    set body_nets $ring_nets($tier)
+    set gate_nets {}
+    set drop 0.0
+    set span 1e9
+    foreach token $pattern {
+        if {$token eq "|"} { continue }
+        set d $device($token)
+        if {$tier eq "caps"} {
+            lappend body_nets [dict get $d top] [dict get $d bottom]
+            continue
+        }
+        lappend body_nets [dict get $d drain] [dict get $d source]
+        lappend gate_nets [dict get $d gate]
+        set g $geometry([dict get $d cell])
+        lassign [dict get $g bbox] bx0 by0 bx1 by1
+        lassign [dict get $g contacts] cx0 cy0 cx1 cy1
+        set drop [expr {max($drop, $cy0 - $by0)}]
+        set span [expr {min($span, $cy1 - $cy0)}]
+    }
+    set body_nets [lsort -unique $body_nets]
+    lassign [channel $tier body $body_nets 0.0 $swap] body_tracks height
+    set height [- $height $track_space]
+
+    # tracks go over the stripes where they fit, else below the units
+    if {$tier eq "caps"} {
+        set start $y
+        set base [+ $y $height $cap_gap]
+    } elseif {$height < $span - 0.4} {
+        set base [+ $y $drop]
+        set start [+ $base 0.06 [/ [- $span $height] 2.0]]
+    } else {
+        set start $y
+        set base [+ $y $height 1.0]
+    }
+    lassign [channel $tier body $body_nets $start $swap] body_tracks
+    set tracks($tier,body) $body_tracks
+
+    set x [- $xc [/ $tier_width($tier) 2.0]]
     set top $base
     set placed {}
     foreach token $pattern {
@@ -300,32 +376,29 @@ foreach {tier pattern} $tiers {
                             [dict get $device($token) bottom] [+ $ox [/ [+ $vx0 $vx1] 2]] [+ $oy [/ [+ $vy0 $vy1] 2]]]
             foreach {net sx sy} $stubs {
                 set ty [dict get $body_tracks $net]
-                set tw [width_of $net track]
+                set tw [track_width $net $tier body]
                 rect m4 [- $sx 0.5] [- $ty 0.3] [+ $sx 0.5] $sy
                 place_box [- $sx 0.25] [- $ty 0.25] [+ $sx 0.25] [+ $ty 0.25]
                 sky130::via3_draw
                 place_box [- $sx 0.2] [- $ty [- [/ $tw 2] 0.05]] [+ $sx 0.2] [+ $ty [- [/ $tw 2] 0.05]]
                 sky130::via2_draw
-                connect $tier,body $net $sx
+                connect $tier,body,$net $sx
             }
         }
-        set tier_top($tier) $top
-        set y $top
-        continue
+        return [list $y $top]
     }
 
-    # gate channel above the tallest unit
+    # gate tracks above the tallest unit
     set pads $base
     foreach unit $placed {
         lassign $unit token ox oy
         lassign [dict get $geometry([dict get $device($token) cell]) gates] gx0 gy0 gx1 gy1
         set pads [expr {max($pads, $oy + $gy1 + 0.03)}]
     }
-    lassign [channel [lsort -unique $gate_nets] [+ $pads 0.8] $swap] gate_tracks y
+    lassign [channel $tier gate [lsort -unique $gate_nets] [+ $pads 0.8] $swap] gate_tracks top
     set tracks($tier,gate) $gate_tracks
-    set tier_top($tier) [- $y $track_space]
 
-    # stripes down to the body channel, gate bar and riser up to the gate channel
+    # stripes to their tracks, gate bar and riser up to the gate track
     foreach unit $placed {
         lassign $unit token ox oy
         set d $device($token)
@@ -338,24 +411,133 @@ foreach {tier pattern} $tiers {
         set centre [+ $ox [/ [+ $cx0 $cx1] 2]]
         set even [dict get $d source]
         set odd [dict get $d drain]
-        if {$fingers % 2 == 1 && $centre > 0} { lassign [list $even $odd] odd even }
+        if {$fingers % 2 == 1 && $centre > $xc} { lassign [list $even $odd] odd even }
         for {set i 0} {$i <= $fingers} {incr i} {
             set net [expr {$i % 2 == 0 ? $even : $odd}]
             set sx [expr {$ox + $cx0 + 0.085 + $i * $pitch}]
             set ty [dict get $body_tracks $net]
-            set th [- [/ [width_of $net track] 2] 0.05]
-            rect m1 [- $sx 0.115] [- $ty [+ $th 0.05]] [+ $sx 0.115] [+ $oy $cy0]
+            set th [- [/ [track_width $net $tier body] 2] 0.05]
+            if {$ty - $th < $oy + $cy0} {
+                rect m1 [- $sx 0.115] [- $ty [+ $th 0.05]] [+ $sx 0.115] [+ $oy $cy0]
+            }
             via1 $sx $ty $th
-            connect $tier,body $net $sx
+            connect $tier,body,$net $sx
         }
         set net [dict get $d gate]
         set ty [dict get $gate_tracks $net]
-        set th [- [/ [width_of $net track] 2] 0.05]
+        set th [- [/ [track_width $net $tier gate] 2] 0.05]
         rect m1 [+ $ox [- $gx0 0.06]] [+ $oy [- $gy0 0.03]] [+ $ox [+ $gx1 0.06]] [+ $oy [+ $gy1 0.03]]
         rect m1 [- $centre 0.2] [+ $oy [- $gy0 0.03]] [+ $centre 0.2] [+ $ty [+ $th 0.05]]
         via1 $centre $ty $th
-        connect $tier,gate $net $centre
+        connect $tier,gate,$net $centre
     }
+    return [list [expr {min($y, $base - $drop)}] [- $top $track_space]]
+}
+
+# ---- guard rings and wells, each joined to its net's track on both sides
+
+proc draw_rings {tier} {
+    global rings unit_box tier_bottom tier_top tracks ring_margin
+    foreach {net member first last} $rings {
+        if {$member ne $tier} { continue }
+        set x0 1e9; set x1 -1e9
+        set n [llength [array names unit_box "$tier,*"]]
+        set b [expr {$last eq "end" ? $n - 1 : $last}]
+        for {set i $first} {$i <= $b} {incr i} {
+            lassign $unit_box($tier,$i) ux0 uy0 ux1 uy1
+            set x0 [expr {min($x0, $ux0)}]; set x1 [expr {max($x1, $ux1)}]
+        }
+        set x0 [- $x0 $ring_margin]; set x1 [+ $x1 $ring_margin]
+        set y0 [- $tier_bottom($tier) $ring_margin]; set y1 [+ $tier_top($tier) $ring_margin]
+        set pfet [expr {$net ne "vss"}]
+        set parameters [dict merge $sky130::ruleset [expr {$pfet ?
+            {plus_diff_type nsd plus_contact_type nsc sub_type nwell} :
+            {plus_diff_type psd plus_contact_type psc sub_type psub}}] \
+            {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 viagb 0 viagt 0 viagl 0 viagr 0}]
+        place_box [/ [+ $x0 $x1] 2] [/ [+ $y0 $y1] 2] [/ [+ $x0 $x1] 2] [/ [+ $y0 $y1] 2]
+        sky130::guard_ring [- $x1 $x0] [- $y1 $y0] $parameters
+        if {$pfet} { rect nwell [- $x0 0.6] [- $y0 0.6] [+ $x1 0.6] [+ $y1 0.6] }
+
+        set ty [dict get $tracks($tier,body) $net]
+        set th [- [/ [track_width $net $tier body] 2] 0.05]
+        foreach rx [list $x0 $x1] {
+            place_box [- $rx 0.085] [- $ty 0.085] [+ $rx 0.085] [+ $ty 0.085]
+            sky130::mcon_draw
+            via1 $rx $ty $th
+            connect $tier,body,$net $rx
+        }
+    }
+}
+
+# ---- floorplan: stack widths, then rows from the bottom up -----------------
+
+proc lane_list {stack side} {
+    global lanes
+    set out {}
+    if {![dict exists $lanes $stack]} { return $out }
+    foreach {net joined} [dict get $lanes $stack] {
+        lappend out [expr {$side eq "left" ? $net : [partner $net]}] $joined
+    }
+    return $out
+}
+proc lanes_width {stack} {
+    global lane_space lane_gap
+    set w 0.0
+    foreach {net joined} [lane_list $stack left] { set w [+ $w [lane_width $net] $lane_space] }
+    return [expr {$w > 0 ? $w + $lane_gap : 0.0}]
+}
+
+foreach row $floorplan {
+    foreach {stack members} $row {
+        set half 0.0
+        foreach tier $members { set half [expr {max($half, $tier_width($tier) / 2.0 + $ring_margin + 0.6)}] }
+        set half_width($stack) $half
+    }
+}
+
+# a single stack in its row keeps its lanes outside every other row
+set outer 0.0
+foreach row $floorplan {
+    set w [expr {$stack_gap * ([llength $row] / 2 - 1)}]
+    foreach {stack members} $row { set w [+ $w [* 2 [+ $half_width($stack) [lanes_width $stack]]]] }
+    set row_width($row) $w
+    if {[llength $row] > 2} { set outer [expr {max($outer, $w / 2.0)}] }
+}
+foreach row $floorplan {
+    if {[llength $row] == 2 && [lanes_width [lindex $row 0]] > 0} {
+        set stack [lindex $row 0]
+        set half_width($stack) [expr {max($half_width($stack), $outer)}]
+        set row_width($row) [* 2 [+ $half_width($stack) [lanes_width $stack]]]
+    }
+}
+
+set y 0.0
+foreach row $floorplan {
+    set x [- [/ $row_width($row) 2.0]]
+    set row_top $y
+    foreach {stack members} $row {
+        set xc [+ $x [lanes_width $stack] $half_width($stack)]
+        set axis($stack) $xc
+        set x [+ $xc $half_width($stack) [lanes_width $stack] $stack_gap]
+
+        set ty $y
+        set previous ""
+        foreach tier $members {
+            if {$previous ne ""} {
+                set shared [expr {$ring_nets($tier) eq $ring_nets($previous) && [llength $ring_nets($tier)] == 1
+                    && $tier_width($tier) == $tier_width($previous)}]
+                set ty [+ $ty [* 2 $ring_margin] [expr {$shared ? 0.0 : $ring_gap}]]
+            }
+            lassign [draw_tier $tier $xc $ty] tier_bottom($tier) tier_top($tier)
+            # caps have no ring to leave room for
+            if {$tier eq "caps"} { set tier_top($tier) [- $tier_top($tier) $ring_margin] }
+            draw_rings $tier
+            set ty $tier_top($tier)
+            set previous $tier
+        }
+        set row_top [expr {max($row_top, $ty)}]
+    }
+    set y [+ $row_top [* 2 $ring_margin] $ring_gap]
 }
 
 foreach name [array names used] {
@@ -364,100 +546,62 @@ foreach name [array names used] {
     }
 }
 
-# ---- guard rings and wells -----------------------------------------------
+# ---- lanes: each joins its net's tracks in the tiers named ------------------
 
-set left_edge 0.0
-foreach {net tier first last} $rings {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach tier [list $tier] {
-        set n [llength [array names unit_box "$tier,*"]]
-        set a $first
-        set b [expr {$last eq "end" ? $n - 1 : $last}]
-        for {set i $a} {$i <= $b} {incr i} {
-            lassign $unit_box($tier,$i) ux0 uy0 ux1 uy1
-            set x0 [expr {min($x0, $ux0)}]; set x1 [expr {max($x1, $ux1)}]
+foreach {stack entries} $lanes {
+    foreach side {left right} {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set edge [+ $axis($stack) [* $sign [+ $half_width($stack) $lane_gap]]]
+        foreach {net joined} [lane_list $stack $side] {
+            set cw [lane_width $net]
+            set cx [+ $edge [* $sign [/ $cw 2.0]]]
+            set edge [+ $edge [* $sign [+ $cw $lane_space]]]
+            set ys {}
+            foreach tier [array names tier_top] {
+                if {![matches $tier $joined]} { continue }
+                set found 0
+                foreach kind {body gate} {
+                    if {![info exists tracks($tier,$kind)] || ![dict exists $tracks($tier,$kind) $net]} { continue }
+                    set ty [dict get $tracks($tier,$kind) $net]
+                    set tw [track_width $net $tier $kind]
+                    place_box [+ [- $cx [/ $cw 2]] 0.05] [+ [- $ty [/ $tw 2]] 0.05] [- [+ $cx [/ $cw 2]] 0.05] [- [+ $ty [/ $tw 2]] 0.05]
+                    sky130::via2_draw
+                    connect $tier,$kind,$net [- $cx [/ $cw 2]]
+                    connect $tier,$kind,$net [+ $cx [/ $cw 2]]
+                    lappend ys [- $ty [/ $tw 2]] [+ $ty [/ $tw 2]]
+                    set found 1
+                }
+                if {!$found} { error "lane $net finds no track in $tier" }
+            }
+            set ys [lsort -real $ys]
+            rect m3 [- $cx [/ $cw 2]] [lindex $ys 0] [+ $cx [/ $cw 2]] [lindex $ys end]
+            if {[lsearch $ports $net] >= 0 && ![info exists labelled($net)]} {
+                set labelled($net) 1
+                place_box [- $cx [/ $cw 2]] [lindex $ys 0] [+ $cx [/ $cw 2]] [+ [lindex $ys 0] 0.4]
+                label $net center metal3
+                port make
+            }
         }
-        set y0 [expr {min($y0, $tier_bottom($tier))}]
-        set y1 [expr {max($y1, $tier_top($tier))}]
     }
-    set x0 [- $x0 $ring_margin]; set x1 [+ $x1 $ring_margin]
-    set y0 [- $y0 $ring_margin]; set y1 [+ $y1 $ring_margin]
-    set pfet [expr {$net ne "vss"}]
-    set parameters [dict merge $sky130::ruleset [expr {$pfet ?
-        {plus_diff_type nsd plus_contact_type nsc sub_type nwell} :
-        {plus_diff_type psd plus_contact_type psc sub_type psub}}] \
-        {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 viagb 0 viagt 0 viagl 0 viagr 0}]
-    place_box [/ [+ $x0 $x1] 2] [/ [+ $y0 $y1] 2] [/ [+ $x0 $x1] 2] [/ [+ $y0 $y1] 2]
-    sky130::guard_ring [- $x1 $x0] [- $y1 $y0] $parameters
-    if {$pfet} { rect nwell [- $x0 0.6] [- $y0 0.6] [+ $x1 0.6] [+ $y1 0.6] }
-
-    # ring joins its net's track on both sides
-    foreach tier [list $tier] {
-        set ty [dict get $tracks($tier,body) $net]
-        set th [- [/ [width_of $net track] 2] 0.05]
-        foreach rx [list $x0 $x1] {
-            place_box [- $rx 0.085] [- $ty 0.085] [+ $rx 0.085] [+ $ty 0.085]
-            sky130::mcon_draw
-            via1 $rx $ty $th
-            connect $tier,body $net $rx
-        }
-    }
-    set left_edge [expr {min($left_edge, $x0 - 1.0)}]
-}
-foreach key [array names unit_box] {
-    set left_edge [expr {min($left_edge, [lindex $unit_box($key) 0] - 2.0)}]
 }
 
-# ---- spine columns and tracks ---------------------------------------------
+# ---- tracks, and labels for ports that have no lane ----------------------
 
-set x [- $left_edge 1.0]
-foreach net $left_columns {
-    set w [width_of $net column]
-    set column_x($net) [- $x [/ $w 2]]
-    set x [expr {$x - $w - $column_space}]
-}
-foreach net $left_columns {
-    set index [lsearch $mirror $net]
-    set partner [expr {$index >= 0 ? [lindex $mirror [expr {$index ^ 1}]] : $net}]
-    set right_x($partner) [expr {-$column_x($net)}]
-}
-
-foreach key [array names reach] {
-    lassign [split $key ,] tier channel net
+foreach key [lsort [array names reach]] {
+    lassign [split $key ,] tier kind net
     lassign $reach($key) lo hi
-    set ty [dict get $tracks($tier,$channel) $net]
-    set tw [width_of $net track]
-    set cw [width_of $net column]
-    set side [sides $net]
-    set ends {}
-    if {$side ne "right"} { lappend ends [list left $column_x($net)] }
-    if {$side ne "left"} { lappend ends [list right $right_x($net)] }
-    foreach end $ends {
-        lassign $end which cx
-        set lo [expr {min($lo, $cx - $cw / 2.0)}]
-        set hi [expr {max($hi, $cx + $cw / 2.0)}]
-        place_box [+ [- $cx [/ $cw 2]] 0.05] [+ [- $ty [/ $tw 2]] 0.05] [- [+ $cx [/ $cw 2]] 0.05] [- [+ $ty [/ $tw 2]] 0.05]
-        sky130::via2_draw
-        lappend span($which,$net) [- $ty [/ $tw 2]] [+ $ty [/ $tw 2]]
-    }
+    set ty [dict get $tracks($tier,$kind) $net]
+    set tw [track_width $net $tier $kind]
     rect m2 [- $lo 0.2] [- $ty [/ $tw 2]] [+ $hi 0.2] [+ $ty [/ $tw 2]]
-}
-
-foreach key [array names span] {
-    lassign [split $key ,] which net
-    set cx [expr {$which eq "left" ? $column_x($net) : $right_x($net)}]
-    set cw [width_of $net column]
-    set ys [lsort -real $span($key)]
-    rect m3 [- $cx [/ $cw 2]] [lindex $ys 0] [+ $cx [/ $cw 2]] [lindex $ys end]
     if {[lsearch $ports $net] >= 0 && ![info exists labelled($net)]} {
         set labelled($net) 1
-        place_box [- $cx [/ $cw 2]] [lindex $ys 0] [+ $cx [/ $cw 2]] [+ [lindex $ys 0] 0.4]
-        label $net center metal3
+        place_box [- $lo 0.2] [- $ty [/ $tw 2]] [+ $lo 0.2] [+ $ty [/ $tw 2]]
+        label $net center metal2
         port make
     }
 }
 foreach net $ports {
-    if {![info exists labelled($net)]} { error "port $net has no column" }
+    if {![info exists labelled($net)]} { error "port $net has no track" }
 }
 
 # ---- output ---------------------------------------------------------------

@@ -289,16 +289,26 @@ and one row on the block alone at tt, ss_cold, ss_hot and ff_hot).
 
 | block | script | area | matching | own row |
 |---|---|---|---|---|
-| core (OTA and CMFB) | layout/core.tcl | 76,816 um2 | pair in a common-centroid array with dummies, its n-well on the common source; sinks and sources common-centroid with dummies | systematic offset with wiring resistance, signoff/core.toml |
+| core (OTA and CMFB) | layout/core.tcl | 27,143 um2 | pair in a common-centroid array with dummies, its n-well on the common source; sinks, sources and NMOS cascodes common-centroid with dummies | systematic offset with wiring resistance and the area goal, signoff/core.toml |
 | bootsw (one cell for all four) | layout/bootsw.tcl | 1,750 um2 | boost capacitor beside the switch; the boosted gate on the far side of the channel from in and out | Ron at 0.45 and 1.25 V, signoff/bootsw.toml |
 | sampler | layout/sampler.tcl | 14,534 um2 | Cs units in one common-centroid column with a dummy ring; top and bottom plates on lanes shielded by the grounded dummies; switches mirrored; hold-load units crossed | xp against xn and bp_p against bp_n, signoff/sampler.toml |
 | bias | layout/bias.tcl | 15,176 um2 | vbp sources on one centroid with dummies; sinks symmetric about the iref diode with dummies; the vbcm replica's pair beside its tail | with vcmibuf, signoff/bias.toml |
 | vcmibuf | layout/vcmibuf.tcl | 8,681 um2 | error pair common-centroid with dummies; replica diode beside its source; the divider's nine segments side by side with a dummy at each end | vcmi output resistance, signoff/bias.toml |
 
-The core's pair is a common-centroid array of four tiers of four units (ABBA over BAAB) with a
-dummy at every tier end. The inputs and folding nodes keep to one side each and swap tracks
-every other pair tier, so inp and inn carry equal capacitance, and the extraction shows no
-coupling from an output to either input. Supply and tail straps are 2 um wide.
+The core's tiers stand in three rows: the sinks at the bottom, the pair beside the output stack
+(capacitors, CMFB switches, NMOS and PMOS cascodes) in the middle, and the sources on top. The
+pair is a common-centroid array of four tiers of four units (ABBA over BAAB) with a dummy at
+every tier end and its n-well on the common source. The sources and the NMOS cascodes stand in
+two common-centroid tiers each and the sinks in one mirrored row, all with dummies. Rings of one
+net in a stack share their edge, source and drain tracks run over the fingers where the fingers
+are wide enough, and a track runs only from its devices to the lanes beside its stack. The input
+lanes keep next to the pair and the output lanes next to their own stack, and the inputs and
+folding nodes swap tracks every other pair tier, so inp and inn carry equal capacitance (235.04
+and 235.30 fF) and the extraction shows no coupling from an output to either input. Straps that
+carry current are wide: 2 um for the supply, the tail and the folding nodes over the sinks, and
+5 um for vss over the sinks, whose wiring resistance otherwise moved the offset (doc/failures.md,
+item 57). The core was first drawn with its tiers in one column at 76,816 um2; it now takes
+195.6 by 138.8 um.
 
 The sampler's eight Cs units stand in one column, A B B A B A A B from the top (A on xp and
 bp_p, B on xn and bp_n), so both halves share one centroid. A B unit is an A unit turned 180

@@ -342,12 +342,12 @@ Each drawn block's layout bounding box, from its own configuration's figures:
 
 | block | area |
 |---|---|
-| core (OTA and CMFB) | 76,816 um2 |
+| core (OTA and CMFB) | 27,143 um2 |
 | sampler (Cs, hold load, top-plate switches, output short) | 14,534 um2 |
 | bias | 15,176 um2 |
 | vcmi buffer | 8,681 um2 |
 | bootsw, one of four | 1,750 um2 |
-| the blocks together, bootsw four times | 122,208 um2 |
+| the blocks together, bootsw four times | 72,535 um2 |
 
 The sampler holds 8 Cs units of 27.24 x 27.24 um (5,936 um2 of MIM) and 2 hold-load units of
 22.3 x 22.3 um (995 um2); the vcmi buffer holds a 30 x 30 um MIM (900 um2) on its error amplifier's output. The phase drivers and the

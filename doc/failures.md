@@ -413,6 +413,19 @@ samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 m
     last is the candidate for a later change to bootsw, once it has been run through bootsw_ron,
     switch_ron, sfdr, held_error and LVS.
 
+## Compacted core
+
+57. **The compacted core read -31 uV of offset with rc at tt** (0.0 uV with c), against -35.7
+    uV on the first drawing (CI on 53fb1cf). The sinks now stand in one mirrored row, fed from
+    the output stack's side, and were first wired with a 2 um vss strap and 0.6 um fn and fp
+    straps and lanes. Shorting the wiring of one net at a time in the extraction moved the
+    offset by 21.6 uV for vss and 10.1 uV for fn and fp together, and by under 1 uV for vdd,
+    tail, sn and sp. Fix: a 5 um vss strap and 2 um fn and fp straps and lanes over the sinks;
+    core_offset then read -11.0 uV at tt, -11.2 uV at ss_cold, -9.7 uV at ss_hot and -9.8 uV at
+    ff_hot (`signoff run signoff/core.toml`, on commit 53fb1cf with the new script, outside CI).
+    Moving tail to the top gate track of every pair tier brought inp and inn from 0.61 to 0.26
+    fF apart.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
