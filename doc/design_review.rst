@@ -158,7 +158,7 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - ss_cold, input at 1.25 V: bootsw's XM9 stands off 2.026 V drain to source at the turn-off edge, and no check looks at device voltages
      - high
      - a stress bench over full-scale inputs at vin_cm 1.0 V, with a power-down entry and a wake-up, against the kit's 1.95 V or vdd; the switch changed as in B2
-     - rows device_stress, body_forward and body_reverse at every corner; met at tt and ss_cold, missed at ff_hot (and ss_hot in the wake-up) after three recorded attempts, in ``signoff/pending`` with their best figures (doc/failures.md, items 39 to 42 and 47)
+     - rows device_stress, body_forward and body_reverse at every corner; met at tt, ss_cold and ss_hot since the wake-up fix (E1), missed at ff_hot after three recorded attempts, in ``signoff/pending`` with their best figures (doc/failures.md, items 39 to 42, 47 and 55)
    * - D3
      - four of the five analog blocks are schematics in every whole-circuit row, so the sampler's top-plate asymmetry and the switches' boosted-gate coupling never reach held_error
      - high
@@ -177,8 +177,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
    * - B2
      - ss_cold, vin 1.25 V: XM11 holds mid at vdd - VT, so XM9 stands off about vin + VT
      - high
-     - mid held at vdd by a pfet gated by en_b; M8's gate through 20 kOhm with a fast pull-down and a dummy on mid, so that the pgate and mid kicks stay inside the bound at tt, ss_cold and ss_hot (ss_hot's miss is the floating bottom plate in the wake-up, D2)
-     - rows device_stress and body_reverse at every corner (open at ff_hot, as D2; CI on 15af421: device_stress 106.2 % at ff_hot and 102.7 % at ss_hot, body_reverse 102.4 % at ff_hot)
+     - mid held at vdd by a pfet gated by en_b; M8's gate through 20 kOhm with a fast pull-down and a dummy on mid, so that the pgate and mid kicks stay inside the bound at tt, ss_cold and ss_hot
+     - rows device_stress and body_reverse at every corner (open at ff_hot, E3; CI on 213dd2b: device_stress 102.59 % and body_reverse 102.09 % at ff_hot)
    * - B3
      - tt, power-down: the bench's 10 uA keeps the iref mirrors biased, and the vcmi divider draws 1.78 uA
      - high
@@ -198,7 +198,7 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - ss_hot, wake-up of the stress bench: the input switches' bottom plates float between p1d pulses while the top plates follow vcmi's restart, so one is pumped from 1.25 V to 1.98 V with vdd at 1.62 V and the off switch stands off 2.00 V (device_stress 102.7 %); with the blocks extracted the same case read 109.84 % at tt
      - high
      - from a release of rst_n or pd until run is latched the phase drivers hold the input switches closed together with the top-plate switches, so no plate floats while vcmi and the OTA restart; seq and the model are unchanged (doc/failures.md, items 42, 47, 54 and 55)
-     - row device_stress at every corner with the stress bench's wake case as before; the wake, power-up and pd rows; the logic bench
+     - row device_stress at every corner with the stress bench's wake case as before (CI on 213dd2b: 96.96 % at tt, 92.15 % at ss_cold, 87.91 % at ss_hot; ff_hot as E3); the wake, power-up and pd rows; the logic bench
    * - E2
      - ff_hot, an input switch's turn-off: M3 grounds the boost capacitor's bottom plate while M2 still conducts, the input net dips behind its 1 kOhm for about 0.3 ns and M2 stands off 2.01 V gate to drain
      - low
@@ -208,7 +208,7 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - ff_hot, every edge: the bound is vdd itself, which the constant-VGS switch holds across M2, M5 and M7 and XM9's body at rest by design, and the phase drivers' edges overshoot vdd by 30 to 70 mV
      - medium
      - none short of a boost voltage below vdd at the high supply and slower driver edges; the two rows stay pending at ff_hot with this analysis and their best figures
-     - rows device_stress and body_reverse at ff_hot (``signoff/pending``)
+     - rows device_stress and body_reverse at ff_hot (``signoff/pending``; CI on 213dd2b: 102.59 % and 102.09 %)
    * - E4
      - xschem/drawing/ typed out the first drawings and no longer produced what is committed
      - low

@@ -50,8 +50,8 @@ OTA's offset divided by the feedback factor, with no trim.
 
 ## Results
 
-Every figure below was printed by the `.ci/run` of 2026-12-26 on commit 53fb1cf, in a clean
-clone with an empty HOME on this 8-core machine, which took 17 min 30 s of wall time (109 min of
+Every figure below was printed by the `.ci/run` of 2026-12-26 on commit 213dd2b, in a clean
+clone with an empty HOME on this 8-core machine, which took 18 min 12 s of wall time (114 min of
 CPU) against the 30 minutes aimed at. The specification's rows (signoff/rawtrack.toml) simulate
 the whole circuit with bootsw, the sampler, the core, the bias and the vcmi buffer from their
 C-only extractions, merged as described under Layout, the phase drivers from their schematic and the
@@ -62,46 +62,47 @@ model's parameters, the noise by phase, the offset budget and the power-down bud
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted | met |
-| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -17.3 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted | met |
-| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted | met |
-| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted | met |
-| phase margin, differential hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted | met |
-| phase margin, common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted | met |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted | met |
-| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted | met |
+| offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.624 mV | tt only | extracted | met |
+| mean held error at zero input, vcm 0.8 to 1.0 V | within 200 uV | -6.4 uV | -7.1 uV, ff_hot, vcm 1.0 V | extracted | met |
+| settling of a 1.0 V step to 0.5 mV | <= 350 ns | 157.2 ns | 168.0 ns, ss_hot | extracted | met |
+| SFDR, 64 coherent samples at bin 29 | >= 66 dB | 100.1 dB | 93.0 dB, ff_hot | extracted | met |
+| phase margin, differential hold loop | >= 60 deg | 77.2 deg | 76.3 deg, ss_hot | extracted | met |
+| phase margin, common-mode loop | >= 60 deg | 88.1 deg | 86.6 deg, ss_cold | extracted | met |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0004 mV, ff_hot | extracted | met |
+| supply current, tt, 1 MS/s | <= 400 uA | 210.0 uA | tt only | extracted | met |
 | power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted | met |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model, extracted | met |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0049 mV | 0.0155 mV, ss_cold | model, extracted | met |
 | logic bench (testbench around the model, reset test) | 0 failures | 0 | | Icarus | met |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS | met |
 | worst setup or hold slack, slow and fast corners, 5 % derate | >= 0 ns | | 1.492 ns slow, 0.233 ns fast (hold) | ORFS | met |
-| stretch: SFDR of 4096 samples on the model | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model | met |
-| stretch: sampled noise, estimate from .noise | < 120 uV | 87.1 uV | 105.4 uV, ff_hot | extracted | met |
+| stretch: SFDR of 4096 samples on the model | >= 72 dB | 109.0 dB | 95.6 dB, ff_hot | model | met |
+| stretch: sampled noise, estimate from .noise | < 120 uV | 87.2 uV | 105.5 uV, ff_hot | extracted | met |
 
 The project's own rows, at every corner:
 
 | row | limit | tt | worst, where | source | status |
 |---|---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted | met |
-| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 177.7 ns; 94.6 dB; 76.3 and 86.5 deg; 12.96 us | extracted | met |
-| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted | met |
-| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted | met |
+| held output minus sampled input at +-0.5 V, vcm 0.8 to 1.0 V | within 0.5 mV | -0.158 to 0.151 mV | -0.189 mV, ff_hot, vcm 1.0 V | extracted | met |
+| settling, SFDR, both phase margins and power-up at vcm 0.8 and 1.0 V | as their rows | | 176.0 ns; 93.2 dB; 76.2 and 85.9 deg; 12.96 us | extracted | met |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted | met |
+| output common mode at the zero bench's last ADC instant, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.812 V, ss_hot, vcm 1.0 V | extracted | met |
 | output common mode over 30 mismatch samples, tt | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted | met |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted | met |
-| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model, extracted | met |
-| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 109.8 % | 109.8 %, tt; 102.9 %, ff_hot; 102.0 %, ss_cold | extracted | **missed** (pending) |
-| forward body bias, same devices and run | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted | met |
-| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | 102.9 %, ff_hot | extracted | **missed** (pending) |
-| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.017 uA | tt only | extracted | met |
-| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted | met |
-| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted | met |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.1 deg | 66.0 deg, ss_cold | extracted | met |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.988 mV | 0.988 mV, ss_cold | model, extracted | met |
+| device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 97.0 % | 102.6 %, ff_hot | extracted | **missed** (pending) |
+| forward body bias, same devices and run | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted | met |
+| reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 94.6 % | 102.1 %, ff_hot | extracted | **missed** (pending) |
+| power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.011 uA | tt only | extracted | met |
+| power-down supply current, every corner | <= 10 uA | 0.011 uA | 7.82 uA, ff_hot, clocks stopped | extracted | met |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.002 mV | 0.009 mV, ss_hot | extracted | met |
 | vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted | met |
-| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted | met |
-| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted | met |
+| highest phase level, and preset's drop, in power-down | <= 100 mV | 0.379 mV | 0.470 mV, ff_hot | extracted | met |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.85 ns, ff_hot | extracted | met |
 | wake-up: output common mode within 2 mV, from pd falling, vcm 0.8 and 1.0 V, clocks running or restarted | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted | met |
+| power-up on a 100 us supply ramp, rst_n released at its end: valid after the common mode has settled (margin), vcm 0.8 V | >= 0 us | | 23.02 us, ff_hot (24.02 us, ss_cold) | extracted | met |
 | wake-up: valid after the common mode has settled (margin) | >= 0 us | 8.02 us | 7.02 us, ff_hot, vcm 0.8 V | extracted | met |
-| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, vcm 1.0 V | extracted | met |
-| core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc | met |
+| wake-up: first held sample after valid, minus the +0.5 V input | within 0.5 mV | -0.158 to -0.151 mV | -0.194 mV, ff_hot, vcm 1.0 V | extracted | met |
+| core systematic input offset at zero input | within 100 uV | -11.0 uV | -11.2 uV, ss_cold | rc | met |
 | bootsw Ron at 0.45 and 1.25 V, the drawn switch alone | <= 500 Ohm | 164.0 Ohm | 281.9 Ohm, ss_hot | block | met |
 | sampler: xp against xn and bp_p against bp_n, extracted capacitance | within 0.5 fF | 0.0025 fF | 0.0025 fF, every corner | block | met |
 | vcmi buffer output resistance at 1 kHz | <= 2 kOhm | 28.1 Ohm | 78.0 Ohm, ss_hot | block | met |
@@ -112,28 +113,27 @@ The project's own rows, at every corner:
 | output short and CMFB switch Ron at 0.8 V | <= 40 kOhm | | 15.7 kOhm, ss_cold | schematic | met |
 | init preset switch Ron | <= 11 kOhm | | 3.09 kOhm, ss_cold | schematic | met |
 
-bootsw, sampler, bias, core and schematic signed off in that run (SIGNOFF PASS), and signoff
-noted only the phase drivers as simulated from a schematic. rawtrack ended SIGNOFF OPEN: 35 of
-its 37 rows were met, and the two missed, device_stress (tt 109.84 %, ss_cold 101.99 %, ss_hot
-99.01 %, ff_hot 102.87 %) and body_reverse (tt 95.63 %, ss_cold 85.64 %, ss_hot 85.50 %, ff_hot
-102.87 %), are the rows on signoff/pending. device_stress is now set in the wake-up at every
-corner but ss_hot, where a floating bottom plate is pumped above vdd as vcmi and the OTA restart
-(doc/failures.md, item 54); outside the wake-up it reads 96.85 % at tt and 102.47 % at ff_hot,
-where the bound is vdd itself (items 39 to 42; the Device stress section below says why). Each
-drawn block passes DRC (KLayout and Magic) and LVS. The six planted faults were caught: a copied
-guard-ring line that ties the right PMOS cascode's well to the left cascode's source fails LVS
-(signoff/core.toml); one Cs unit of the sampler's column typed on the wrong half fails LVS with
-five units against three (signoff/sampler.toml); a vbcm replica sink drawn as a whole sink half
-moves the output common mode out of output_cm_hold (1.319 V at ss_cold); a top-plate switch
-sized 10 um wide instead of 1 um moves the held output at zero input (the model's offset) out of
-held_error (-1207 uV at ff_hot); a preset count one period long fails the logic bench; and the
-switch that grounds iref in power-down left out of the bias draws 182.3 uA at ss_cold in
-power-down and fails idd_pd (the last four in signoff/rawtrack.toml, each patching the block's
-schematic and layout alike). The offset budget, term by term from the op bench at tt on the
-schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the sources and an
-estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is assumed),
-0.590 mV in all; the 30 fixed-seed samples give 0.527 mV, and 300 samples from `make montecarlo`
-on commit 53fb1cf, outside CI, give 0.587 mV (doc/datasheet.md, Offset budget). doc/demo.png shows the
+bootsw, sampler, bias, core and schematic signed off in that run (SIGNOFF PASS), with the core's
+area goal met, and signoff noted only the phase drivers as simulated from a schematic. rawtrack
+ended SIGNOFF OPEN: 36 of its 38 rows were met, and the two missed, device_stress (tt 96.96 %,
+ss_cold 92.15 %, ss_hot 87.91 %, ff_hot 102.59 %) and body_reverse (tt 94.58 %, ss_cold 85.38 %,
+ss_hot 85.12 %, ff_hot 102.09 %), are the rows on signoff/pending. Both are missed at ff_hot only,
+where the bound is vdd itself (doc/failures.md, items 39 to 42 and 55; the Device stress section
+below says why). Each drawn block passes DRC (KLayout and Magic) and LVS. The six planted faults
+were caught: a copied guard-ring line that ties the right PMOS cascode's well to the left
+cascode's source fails LVS (signoff/core.toml); one Cs unit of the sampler's column typed on the
+wrong half fails LVS with five units against three (signoff/sampler.toml); a vbcm replica sink
+drawn as a whole sink half moves the output common mode out of output_cm_hold (1.319 V at
+ss_cold); a top-plate switch sized 10 um wide instead of 1 um moves the held output at zero input
+(the model's offset) out of held_error (-1207 uV at ff_hot); a preset count one period long fails
+the logic bench; and the switch that grounds iref in power-down left out of the bias draws
+179.7 uA at ss_cold in power-down and fails idd_pd (the last four in signoff/rawtrack.toml, each
+patching the block's schematic and layout alike). The offset budget, term by term from the op
+bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the
+sources and an estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is
+assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.624 mV, and 300 samples from
+`make montecarlo` on commit 53fb1cf, before the core was compacted, gave 0.587 mV (doc/datasheet.md,
+Offset budget). doc/demo.png shows the
 sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
 follow the input.
 
@@ -244,20 +244,20 @@ the next two falling edges of phi2. A release is a wake if valid had risen since
 asserted: init then presets the CMFB for two periods, run starts, and valid rises twelve periods
 later. Any other release, including a power-up with pd high, takes the power-up counts (four and
 28). The wake budget at ff_hot, the slowest corner, from pd falling (the wake bench in the CI run
-on 15af421, vcm 0.8 V, clocks stopped in power-down):
+on 213dd2b, vcm 0.8 V, clocks stopped in power-down):
 
 | period after pd falls | what happens | output common mode at the ADC instant |
 |---|---|---|
-| 1 | bias restarts; synchroniser, first flop | 0.825 V (preset on, the OTA restarting) |
+| 1 | bias restarts; synchroniser, first flop | 0.809 V (preset on, the OTA restarting) |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
 | 3, 4 | init (CMFB preset), outputs shorted, input and top-plate switches closed | 0.801, 0.801 V |
-| 5 to 9 | run; the CMFB brings the common mode in | 0.818 to 0.800 V (vcm 0.8 V) |
+| 5 to 9 | run; the CMFB brings the common mode in | 0.815 to 0.796 V (vcm 0.8 V) |
 | 9 | within 2 mV of its final value, 8.95 us after pd falls | |
 | 16 | valid rises, 15.98 us after pd falls | |
 
 The wake count is more than twice the worst settling after run starts (five periods), and
-doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.016 uA at tt
-and 6.92 uA at ff_hot in the transistor run (CI on 15af421, clocks running), plus the sequencer's leakage from its Liberty
+doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.011 uA at tt
+and 7.82 uA at ff_hot in the transistor run (CI on 213dd2b, clocks stopped), plus the sequencer's leakage from its Liberty
 (0.24 nA at tt, 0.59 uA at ff, 100 C, 1.95 V); doc/datasheet.md gives the budget block by block.
 
 ## Device stress
@@ -272,11 +272,13 @@ and benches/stress.py reads the device list from the netlists and prints the lar
 |VGD| or |VDS| against that bound, and the body bias. bootsw holds mid, the source of the cascode
 XM9 on the boosted gate, at vdd with a pfet gated by en_b; M8 turns off behind 20 kOhm at turn-on
 so that M6 holds pgate while M8's channel charge leaves; and a dummy on mid takes back the mid
-pfet's charge at turn-off. The rows are met at tt and ss_cold. At ff_hot the bound is vdd
-itself, which the switch holds across several devices by design, and each edge kicks them past
-it, by up to 122 mV; at ss_hot a bottom plate floats up to 1.98 V in the wake-up. Both stay open in
-signoff/pending with their figures after three recorded attempts (doc/failures.md, items 39 to
-42; item 47 is an attempt at the wake-up case, reverted).
+pfet's charge at turn-off. From a release of rst_n or pd until run starts the input and
+top-plate switches are held closed together, so no plate floats while vcmi and the OTA restart
+(a floating bottom plate was pumped above vdd in the wake-up; doc/failures.md, items 42, 47, 54
+and 55). The rows are met at tt, ss_cold and ss_hot. At ff_hot the bound is vdd itself, which
+the switch holds across M2, M5 and M7 by design, and the phase drivers' own edges overshoot vdd by
+30 to 70 mV; both rows stay open there in signoff/pending with their figures after three
+recorded attempts (items 39 to 42).
 
 ## Layout
 

@@ -9,10 +9,10 @@ output common mode from the ADC's own reference. A sequencer brings it up from r
 valid once the output common mode has settled. A power-down input turns every bias off at once,
 with or without clocks, and a wake-up raises valid again after a count of its own.
 
-Every figure on this page was printed by `.ci/run` on commit 53fb1cf (2026-12-26, 17 min 30 s
+Every figure on this page was printed by `.ci/run` on commit 213dd2b (2026-12-26, 18 min 12 s
 of wall time on this 8-core machine), in a clean clone with an empty HOME, unless its line names
-another run. Two of the project's own rows are missed and stay open in signoff/pending:
-device_stress at tt, ss_cold and ff_hot, and body_reverse at ff_hot; see Device stress. The source column says what was simulated:
+another run. Two of the project's own rows, device_stress and body_reverse, are missed at ff_hot
+and stay open in signoff/pending; see Device stress. The source column says what was simulated:
 
 | source | meaning |
 |---|---|
@@ -55,22 +55,22 @@ device_stress at tt, ss_cold and ff_hot, and body_reverse at ff_hot; see Device 
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.527 mV | tt only | extracted |
-| mean held error at zero input, vcm 0.8, 0.9, 1.0 V | within 200 uV | -17.3 to 0.5 uV | -19.0 uV, ff_hot, vcm 1.0 V | extracted |
-| settling of a 1.0 V step to 0.5 mV from the start of hold | <= 350 ns | 157.4 ns | 166.6 ns, ss_hot | extracted |
-| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 104.1 dB | 94.6 dB, ff_hot | extracted |
-| phase margin of the hold loop | >= 60 deg | 77.3 deg | 76.3 deg, ss_hot | extracted |
-| phase margin of the common-mode loop | >= 60 deg | 88.6 deg | 87.2 deg, ss_cold | extracted |
-| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0001 mV, ff_hot | extracted |
-| supply current, tt, 1 MS/s | <= 400 uA | 210.3 uA | tt only | extracted |
+| input-referred offset sigma, 30 fixed-seed mismatch samples | <= 0.8 mV | 0.624 mV | tt only | extracted |
+| mean held error at zero input, vcm 0.8, 0.9, 1.0 V | within 200 uV | -6.4 to 0.3 uV | -7.1 uV, ff_hot, vcm 1.0 V | extracted |
+| settling of a 1.0 V step to 0.5 mV from the start of hold | <= 350 ns | 157.2 ns | 168.0 ns, ss_hot | extracted |
+| SFDR, 1.0 Vpp at bin 29 of 64 coherent samples | >= 66 dB | 100.1 dB | 93.0 dB, ff_hot | extracted |
+| phase margin of the hold loop | >= 60 deg | 77.2 deg | 76.3 deg, ss_hot | extracted |
+| phase margin of the common-mode loop | >= 60 deg | 88.1 deg | 86.6 deg, ss_cold | extracted |
+| hold droop over 1 us, ff_hot | <= 0.5 mV | | 0.0004 mV, ff_hot | extracted |
+| supply current, tt, 1 MS/s | <= 400 uA | 210.0 uA | tt only | extracted |
 | power-up: output common mode within 2 mV | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted |
-| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0211 mV | 0.0211 mV, tt | model and extracted |
+| model against transistors, 64 held samples of a slow ramp | <= 0.5 mV | 0.0049 mV | 0.0155 mV, ss_cold | model and extracted |
 | logic bench failures | 0 | 0 | | Icarus |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | ORFS |
 | worst setup or hold slack, slow corner, 5 % derate | >= 0 ns | 1.492 ns (hold) | | ORFS |
 | worst setup or hold slack, fast corner, 5 % derate | >= 0 ns | 0.233 ns (hold) | | ORFS |
-| stretch: SFDR of 4096 coherent samples | >= 72 dB | 108.7 dB | 96.0 dB, ss_hot | model |
-| stretch: sampled noise, estimate from .noise | < 120 uVrms | 87.1 uVrms | 105.4 uVrms, ff_hot | extracted |
+| stretch: SFDR of 4096 coherent samples | >= 72 dB | 109.0 dB | 95.6 dB, ff_hot | model |
+| stretch: sampled noise, estimate from .noise | < 120 uVrms | 87.2 uVrms | 105.5 uVrms, ff_hot | extracted |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 figure is an estimate: the noise across the sampling capacitors in track, integrated over all
@@ -78,39 +78,40 @@ frequencies, added in power to the held output's noise in hold.
 
 | corner | track (uVrms) | hold (uVrms) | total (uVrms) |
 |---|---|---|---|
-| tt | 35.1 | 79.7 | 87.1 |
-| ss_cold | 29.3 | 65.9 | 72.1 |
-| ss_hot | 37.9 | 87.1 | 94.9 |
-| ff_hot | 42.7 | 96.4 | 105.4 |
+| tt | 35.1 | 79.8 | 87.2 |
+| ss_cold | 29.3 | 65.9 | 72.2 |
+| ss_hot | 37.9 | 87.1 | 95.0 |
+| ff_hot | 42.7 | 96.5 | 105.5 |
 
 ## The project's own rows
 
 | row | limit | tt | worst, where | source |
 |---|---|---|---|---|
-| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.169 to 0.150 mV | -0.200 mV, ff_hot, vcm 1.0 V | extracted |
-| settling at vcm 0.8 and 1.0 V | <= 350 ns | 142.7 to 164.5 ns | 177.7 ns, ss_hot, vcm 0.8 V | extracted |
-| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 105.4 to 105.7 dB | 94.6 dB, ss_hot, vcm 0.8 V | extracted |
-| hold-loop phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 77.3 to 77.4 deg | 76.3 deg, ss_hot, vcm 1.0 V | extracted |
-| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.9 to 90.5 deg | 86.5 deg, ss_cold, vcm 1.0 V | extracted |
+| held output minus sampled input at +-0.5 V, vcm 0.8, 0.9, 1.0 V | within 0.5 mV | -0.158 to 0.151 mV | -0.189 mV, ff_hot, vcm 1.0 V | extracted |
+| settling at vcm 0.8 and 1.0 V | <= 350 ns | 149.2 to 162.7 ns | 176.0 ns, ss_hot, vcm 0.8 V | extracted |
+| SFDR at vcm 0.8 and 1.0 V | >= 66 dB | 93.2 to 102.5 dB | 93.2 dB, tt, vcm 0.8 V | extracted |
+| hold-loop phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 77.2 to 77.3 deg | 76.2 deg, ss_hot, vcm 1.0 V | extracted |
+| common-mode phase margin at vcm 0.8 and 1.0 V | >= 60 deg | 87.5 to 90.0 deg | 85.9 deg, ss_cold, vcm 1.0 V | extracted |
 | power-up at vcm 0.8 and 1.0 V | <= 50 us | 11.96 us | 12.96 us, ff_hot | extracted |
-| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.799 to 0.807 V | 0.810 V, ss_hot, vcm 1.0 V | extracted |
-| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.802 to 0.810 V | 0.812 V, ss_hot, vcm 1.0 V | extracted |
+| output common mode after power-up, vcm 0.8 to 1.0 V | 0.78 to 0.82 V | 0.798 to 0.806 V | 0.810 V, ss_hot, vcm 1.0 V | extracted |
+| output common mode at the zero bench's last ADC instant | 0.78 to 0.82 V | 0.802 to 0.809 V | 0.812 V, ss_hot, vcm 1.0 V | extracted |
 | output common mode, 30 mismatch samples | 0.78 to 0.82 V | 0.803 to 0.809 V | tt only | extracted |
-| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.0 deg | 66.0 deg, ss_cold | extracted |
-| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.989 mV | 0.989 mV, tt | model and extracted |
-| device stress, largest \|VGS\|, \|VGD\| or \|VDS\|, share of max(1.95 V, vdd) | <= 100 % | **109.8 % (missed)** | **109.8 %, tt (missed; 102.9 % at ff_hot and 102.0 % at ss_cold, missed)** | extracted |
-| forward body bias | <= 300 mV | 193.5 mV | 194.8 mV, ss_cold | extracted |
-| reverse body bias, share of max(1.95 V, vdd) | <= 100 % | 95.6 % | **102.9 %, ff_hot (missed)** | extracted |
-| power-down supply current, clocks running and stopped | <= 1 uA at tt | 0.0076 to 0.017 uA | tt only | extracted |
-| power-down supply current, every corner | <= 10 uA | 0.017 uA | 6.92 uA, ff_hot, clocks running | extracted |
-| outp and outn from vcmref in power-down | <= 100 mV | 0.003 mV | 0.011 mV, ss_hot | extracted |
+| vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.1 deg | 66.0 deg, ss_cold | extracted |
+| model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.988 mV | 0.988 mV, ss_cold | model and extracted |
+| device stress, largest \|VGS\|, \|VGD\| or \|VDS\|, share of max(1.95 V, vdd) | <= 100 % | 97.0 % | **102.6 %, ff_hot (missed)** | extracted |
+| forward body bias | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted |
+| reverse body bias, share of max(1.95 V, vdd) | <= 100 % | 94.6 % | **102.1 %, ff_hot (missed)** | extracted |
+| power-down supply current, clocks running and stopped | <= 1 uA at tt | 0.010 to 0.011 uA | tt only | extracted |
+| power-down supply current, every corner | <= 10 uA | 0.011 uA | 7.82 uA, ff_hot, clocks stopped | extracted |
+| outp and outn from vcmref in power-down | <= 100 mV | 0.002 mV | 0.009 mV, ss_hot | extracted |
 | vdd minus the iref pin in power-down | >= 0 mV | 1778 mV | 1580 mV, ss_hot | extracted |
-| highest phase level and preset's drop in power-down | <= 100 mV | 0.404 mV | 0.650 mV, ss_cold | extracted |
-| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.87 ns, ff_hot | extracted |
+| highest phase level and preset's drop in power-down | <= 100 mV | 0.379 mV | 0.470 mV, ff_hot | extracted |
+| valid falling after pd rises, no clock edge | <= 5 ns | 2.83 ns | 2.85 ns, ff_hot | extracted |
 | wake-up: output common mode within 2 mV from pd falling | <= 12 us | 7.95 us | 8.95 us, ff_hot | extracted |
+| power-up on a 100 us ramp, rst_n released at its end, vcm 0.8 V: valid after the common mode has settled | >= 0 us | | 23.02 us, ff_hot (24.02 us, ss_cold) | extracted |
 | wake-up: valid after the common mode has settled | >= 0 us | 8.02 us | 7.02 us, ff_hot, clocks stopped, vcm 0.8 V | extracted |
-| wake-up: first held sample after valid, minus +0.5 V | within 0.5 mV | -0.168 to -0.149 mV | -0.207 mV, ff_hot, clocks stopped, vcm 1.0 V | extracted |
-| core systematic input offset at zero input | within 100 uV | -35.7 uV | -36.5 uV, ss_cold | rc |
+| wake-up: first held sample after valid, minus +0.5 V | within 0.5 mV | -0.158 to -0.151 mV | -0.194 mV, ff_hot, clocks stopped, vcm 1.0 V | extracted |
+| core systematic input offset at zero input | within 100 uV | -11.0 uV | -11.2 uV, ss_cold | rc |
 | OTA saturation margin, hold point and output extremes | >= 50 mV | 79.3 mV | 64.3 mV, ss_cold | schematic |
 | OTA open-loop gain, centre | >= 72 dB | 79.4 dB | 78.7 dB, ss_cold | schematic |
 | OTA open-loop gain, outputs 0.25 V from vcmo | >= 64 dB | 77.7 dB | 72.9 dB, ss_hot | schematic |
@@ -148,13 +149,13 @@ at the hold point at tt on the schematic (gm ratios and beta from the operating 
 
 The input column divides by beta = 0.631. The kit models no current-factor mismatch, so that term
 is an estimate at an assumed 1 % um and is absent from the mismatch run. The 30 fixed-seed
-samples of the offset row give 0.527 mV against the budget's 0.579 mV of VT terms, and
-`make montecarlo` (300 fixed-seed samples at tt, run on commit 53fb1cf, outside CI) gives
-0.587 mV, with every sample's offset within -1.56 to 1.51 mV and every output common mode within
+samples of the offset row give 0.624 mV against the budget's 0.579 mV of VT terms, and
+`make montecarlo` (300 fixed-seed samples at tt, run on commit 53fb1cf before the core was
+compacted, outside CI) gave 0.587 mV, with every sample's offset within -1.56 to 1.51 mV and every output common mode within
 0.802 to 0.812 V. The samples' draws follow the device list, so they moved when the power-down
 devices went in and again when the other blocks were drawn: the same 30 seeds gave 0.608 mV on
-f216392, 0.664 mV on e22c623, 0.600 mV on 15af421 and 0.527 mV on 53fb1cf, and 300 samples gave
-0.602, 0.587, 0.623 and 0.587 mV on the same commits. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first
+f216392, 0.664 mV on e22c623, 0.600 mV on 15af421, 0.527 mV on 53fb1cf and 0.624 mV on 213dd2b,
+and 300 samples gave 0.602, 0.587, 0.623 and 0.587 mV on the first four. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first
 hold after reset was taken by input switches whose boost capacitors had never been charged; the
 phase drivers were mended (doc/failures.md, item 36) before the later runs.
 
@@ -168,24 +169,24 @@ only to compare. Figures from the same run, vcm 0.9 V:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain error (%) | -0.0284 | -0.0274 | -0.0271 | -0.0307 |
-| a2 (1/V) | -1.0e-6 | -2.0e-6 | -0.2e-6 | -0.7e-6 |
-| a3 (1/V^2) | -5.9e-5 | -1.9e-4 | -2.5e-4 | -2.4e-4 |
-| offset at the output (uV) | -8.6 | -7.9 | -7.5 | -9.6 |
-| pedestal (mV) | 0.304 | 0.198 | 0.169 | 0.472 |
+| gain error (%) | -0.0287 | -0.0292 | -0.0296 | -0.0297 |
+| a2 (1/V) | 0.4e-6 | 0.04e-6 | 3.1e-6 | 3.4e-6 |
+| a3 (1/V^2) | -5.7e-5 | -4.3e-5 | -1.4e-4 | -2.7e-4 |
+| offset at the output (uV) | -3.2 | -2.8 | -3.0 | -3.6 |
+| pedestal (mV) | -0.204 | -0.150 | -0.119 | -0.302 |
 | tracking lag (ns) | 10.6 | 10.3 | 20.1 | 12.1 |
-| charge-sharing fraction | 0.252 | 0.049 | 0.129 | 0.260 |
-| tau (ns) | 22.3 | 21.7 | 24.3 | 22.5 |
-| slew (V/us) | 7.85 | 50.9 | 29.4 | 7.71 |
-| droop (mV/us) | -0.0001 | -0.0000 | -0.0003 | -0.0003 |
-| ramp_err_mv, model against transistors | 0.0211 | 0.0124 | 0.0065 | 0.0080 |
-| ramp_err_perturbed_mv, gain error raised by 0.2 % | 0.989 | 0.990 | 0.990 | 0.990 |
-| SFDR of 4096 model samples at bin 1857 (dB) | 108.7 | 98.4 | 96.0 | 96.6 |
+| charge-sharing fraction | 0.252 | 0.084 | 0.158 | 0.260 |
+| tau (ns) | 22.2 | 22.0 | 24.8 | 22.2 |
+| slew (V/us) | 7.69 | 42.4 | 21.9 | 7.62 |
+| droop (mV/us) | -0.0001 | -0.0001 | 0.0001 | 0.0001 |
+| ramp_err_mv, model against transistors | 0.0049 | 0.0155 | 0.0103 | 0.0081 |
+| ramp_err_perturbed_mv, gain error raised by 0.2 % | 0.988 | 0.988 | 0.992 | 0.992 |
+| SFDR of 4096 model samples at bin 1857 (dB) | 109.0 | 111.3 | 100.9 | 95.6 |
 
 At ss_cold and ss_hot the two stretched holds no longer separate charge sharing from slew: the
-fit gives a small charge-sharing fraction with a fast slew (0.049 and 50.9 V/us at ss_cold),
+fit gives a small charge-sharing fraction with a fast slew (0.084 and 42.4 V/us at ss_cold),
 where the runs with only the core drawn gave 0.24 and 8.8 V/us. Both describe the same held
-values to within the ramp comparison's 0.0124 mV, so the model is kept as fitted; the cause in
+values to within the ramp comparison's 0.0155 mV, so the model is kept as fitted; the cause in
 the extracted transients was not traced.
 
 ## Sequencer
@@ -217,16 +218,16 @@ valid can rise before the supply is up. The powerup_ramp bench (benches/powerup_
 from 0 to its corner value in 100 us with the clocks running, releases rst_n at the end of the ramp
 and samples the output common mode once a period at the ADC instant, at vcm 0.8 V. Its row,
 powerup_ramp_valid, asks for valid to rise after the common mode has settled within 2 mV. Times are
-from the end of the ramp (`signoff sim signoff/rawtrack.toml powerup_ramp --corner ss_cold`, and
-ff_hot, on the drawn blocks' C-only extractions with phases from its schematic):
+from the end of the ramp (the CI run on 213dd2b):
 
 | corner | common mode within 2 mV | valid rises | margin | final common mode |
 |---|---|---|---|---|
 | ss_cold | 9.96 us | 33.98 us | 24.02 us | 0.7996 V |
-| ff_hot | 10.96 us | 33.98 us | 23.02 us | 0.7963 V |
+| ff_hot | 10.96 us | 33.98 us | 23.02 us | 0.7951 V |
 
-The same bench with rst_n rising with the supply (`--at por=0`, ss_cold) shows the case that the
-requirement rules out. The release is seen halfway up the ramp (the logic's input threshold in the
+The same bench with rst_n rising with the supply (`signoff sim signoff/rawtrack.toml powerup_ramp
+--corner ss_cold --at por=0` on commit 53fb1cf with the bench added, outside CI) shows the case
+that the requirement rules out. The release is seen halfway up the ramp (the logic's input threshold in the
 benches is half the corner's vdd), and valid rises 16.02 us before the end of it, while the common
 mode is still 1.18 V at the first sample after the ramp and settles within 2 mV only 10.96 us after
 the ramp ends (margin -26.98 us).
@@ -259,29 +260,29 @@ transistor benches and draws nothing there; its term is the routed netlist's lea
 the kit's Liberty (`make leakage`; the kit has no 125 C file, so ff_100C_1v95 stands in for
 ff_hot and understates it).
 
-The budget from `make pd_budget`, run on commit 15af421 in the clean clone of its CI run, outside
-CI, in nA (a block's term is the mean current into its own vdd pin; the sum is the pd bench's
-idd_pd):
+The budget from `make pd_budget`, run on commit 213dd2b, outside CI, in nA (a block's term is the
+mean current into its own vdd pin; the sum is the pd bench's idd_pd):
 
 | block | tt, clocks stopped | tt, clocks running | ff_hot, clocks stopped | ff_hot, clocks running |
 |---|---|---|---|---|
-| phases | 6.0 | 15.3 | 4,385 | 4,477 |
-| bias and vcmi buffer | 17.2 | 17.2 | 210 | 210 |
-| input bootstrapped switches (two) | 1.5 | 1.5 | 1,126 | 1,126 |
-| flip bootstrapped switches (two) | 1.5 | 1.5 | 1,126 | 1,126 |
+| phases | 7.2 | 8.1 | 5,371 | 4,935 |
+| bias and vcmi buffer | 18.7 | 18.7 | 207 | 207 |
+| input bootstrapped switches (two) | 1.5 | 1.5 | 1,129 | 1,129 |
+| flip bootstrapped switches (two) | 1.5 | 1.5 | 1,129 | 1,129 |
 | sampler | 0.002 | 0.002 | 0.026 | 0.026 |
-| core (OTA and CMFB, extracted) | -19.5 | -19.5 | -21.2 | -21.2 |
-| sum of the transistor blocks (idd_pd) | 6.7 | 16.0 | 6,827 | 6,919 |
+| core (OTA and CMFB, extracted) | -18.8 | -18.8 | -19.6 | -19.6 |
+| sum of the transistor blocks (idd_pd) | 10.1 | 11.0 | 7,817 | 7,381 |
 | seq, routed, from its Liberty (`make leakage`) | 0.24 | 0.24 | 589 (ff_100C_1v95) | 589 (ff_100C_1v95) |
-| total | 6.9 | 16.2 | 7,416 | 7,508 |
+| total | 10.4 | 11.3 | 8,406 | 7,970 |
 
-The core's term is a current out of its vdd pin, about 20 nA at both corners, near the bias
-block's 17 nA at tt, so it may be the bias block's pull-up current returning through the core;
+The core's term is a current out of its vdd pin, about 19 nA at both corners, near the bias
+block's 19 nA at tt, so it may be the bias block's pull-up current returning through the core;
 its path was not traced. At ff_hot the phase drivers' leakage is most of the budget: their logic holds p1, p1e,
 p1d and p2 off and preset on, and the hvt pfets in the p1d and p2 output pairs took it from 9.6 to
-6.9 uA of idd_pd (doc/failures.md, item 45). The Liberty figure for seq is at 100 C; at 125 C it
+6.9 uA of idd_pd (doc/failures.md, item 45). The gate that holds the input switches closed from a
+release until run (item 55) added about 1 uA with the clocks stopped (4,385 to 5,371 nA). The Liberty figure for seq is at 100 C; at 125 C it
 would be larger, and with it the total stays below 10 uA only if seq's leakage stays below
-about 3 uA, which the kit's files cannot confirm (no 125 C Liberty).
+about 2.2 uA, which the kit's files cannot confirm (no 125 C Liberty).
 
 ## Wake-up
 
@@ -294,15 +295,15 @@ period at ff_hot, the slowest corner (vcm 0.8 V, clocks stopped in power-down):
 
 | period after pd falls | what happens | output common mode at the ADC instant |
 |---|---|---|
-| 1 | bias restarts; synchroniser, first flop; preset on | 0.808 V |
+| 1 | bias restarts; synchroniser, first flop; preset on | 0.809 V |
 | 2 | synchroniser, second flop; seq released at its end | 0.791 V |
 | 3, 4 | init: CMFB preset, outputs shorted, input and top-plate switches closed | 0.801, 0.801 V |
 | 5 | run: first sample and hold | 0.815 V |
-| 6 to 9 | the CMFB brings the common mode in | 0.806, 0.801, 0.798, 0.797 V |
-| 9 | within 2 mV of its final value (0.796 V), 8.95 us after pd falls | |
+| 6 to 9 | the CMFB brings the common mode in | 0.805, 0.800, 0.797, 0.796 V |
+| 9 | within 2 mV of its final value (0.795 V), 8.95 us after pd falls | |
 | 16 | valid rises, 15.98 us after pd falls; 7.02 us of margin | |
 
-The first held sample after valid is within 0.207 mV of the +0.5 V input at every corner and
+The first held sample after valid is within 0.194 mV of the +0.5 V input at every corner and
 case. The output common mode after a wake at each corner, vcm 1.0 V, clocks stopped:
 
 ![wake-up common mode](wake_cm.png)
@@ -319,22 +320,21 @@ benches/stress.py prints the worst device and its share of the bound.
 
 | corner | bound | largest \|VGS\|, \|VGD\|, \|VDS\| | forward body bias | reverse body bias |
 |---|---|---|---|---|
-| tt | 1.95 V | **109.8 %** (in the wake-up; 96.9 % outside it) | 193.5 mV | 95.6 % |
-| ss_cold | 1.95 V | **102.0 %** (in the wake-up; 93.8 % outside it) | 194.8 mV | 85.6 % |
-| ss_hot | 1.95 V | 99.0 % | 182.9 mV | 85.5 % |
-| ff_hot | 1.98 V | **102.9 %** (in the wake-up; 102.5 % outside it) | 183.6 mV | **102.9 %** |
+| tt | 1.95 V | 97.0 % | 195.7 mV | 94.6 % |
+| ss_cold | 1.95 V | 92.2 % | 190.4 mV | 85.4 % |
+| ss_hot | 1.95 V | 87.9 % | 181.8 mV | 85.1 % |
+| ff_hot | 1.98 V | **102.6 %** | 186.0 mV | **102.1 %** |
 
-Two rows are missed and stay open in signoff/pending (doc/failures.md, items 39 to 42, 47 and
-54). In the wake-up a bottom plate left floating after the first input-switch pulse is pumped
-above vdd as vcmi and the OTA restart (to 2.12 V at tt), and the input switch's M1 stands off
-2.14 V gate to drain when its next pulse starts; this sets device_stress at tt, ss_cold and
-ff_hot, and its cure (no plate floating while vcmi and the OTA restart) is the next piece of
-work. Outside the wake-up the figure is met but at ff_hot, where the bound is vdd itself, which
-bootsw holds across M5, M2 and M7 at rest or at turn-off by design, and each clock edge kicks
-those nodes past it (xswin's M8, gate to source, 2.029 V at an edge); mid sits at vdd, so XM9's
-reverse body bias is the bound itself and the en_b edge takes it over. The figures outside the
-wake-up were read from the CI run's stress waveforms by benches/stress.py's own functions,
-split at 9.2 and 12 us, outside CI.
+Two rows are missed at ff_hot and stay open in signoff/pending (doc/failures.md, items 39 to
+42, 55 and 56). There the bound is vdd itself (1.98 V), which the constant-VGS switch holds
+across M2, M5 and M7 at rest or at turn-off by design, and the phase drivers' own edges
+overshoot vdd by 30 to 70 mV: the worst is xswin's M8, 2.031 V gate to source at a clock edge
+(9.001 us), and p1d_b reached 2.024 V at pd exit in the runs of item 55. mid sits at vdd, so XM9's reverse body bias is
+the bound itself and the en_b edge takes it over (2.021 V). Nothing short of a boost voltage
+below vdd at the high supply and slower driver edges would meet the bound there. The wake-up's
+floating bottom plate, which set the figure at the other corners once the blocks were
+extracted, is gone: from a release of rst_n or pd until run starts the input and top-plate
+switches are held closed together (item 55).
 
 ## Area
 

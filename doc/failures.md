@@ -426,6 +426,22 @@ samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 m
     Moving tail to the top gate track of every pair tier brought inp and inn from 0.61 to 0.26
     fF apart.
 
+## The compacted core and the wake-up fix in CI
+
+58. **What moved in the CI run on 213dd2b**, the first with the compacted core (item 57) and the
+    wake-up fix (item 55), against the run on 53fb1cf. device_stress is met at tt (96.96 %),
+    ss_cold (92.15 %) and ss_hot (87.91 %) and missed at ff_hot (102.59 %, xswin's M8 at a clock
+    edge); body_reverse is 102.09 % at ff_hot. held_error fell from -17.3 to -6.4 uV at tt (-19.0 to
+    -7.1 uV at ff_hot, vcm 1.0 V) and the model's pedestal changed sign (0.304 to -0.204 mV at tt),
+    as the core's input wiring changed; held_gain_error reads -0.158 to 0.151 mV at tt (-0.189 mV
+    at ff_hot). core_offset with rc is -11.0 uV (-35.7 uV). settling (168.0 ns at ss_hot), both
+    phase margins (76.3 and 86.6 deg) and pm_vcmi (66.0 deg) moved by at most 1.6 ns or 0.6 deg.
+    The SFDR at tt fell from 104.1 to 100.1 dB (93.2 dB at vcm 0.8 V, the lowest of the vcm rows),
+    against 66 dB. idd_pd at ff_hot rose from 6.83 to 7.82 uA with the clocks stopped (6.92 to
+    7.38 uA with them running): `make pd_budget` on 213dd2b puts the rise in the phase drivers
+    (4,385 to 5,371 nA), whose new hold gate of item 55 leaks with the clocks stopped. The
+    30-sample offset sigma reads 0.624 mV (0.527 mV), as the draws follow the device list.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
