@@ -137,12 +137,9 @@ Offset budget). doc/demo.png shows the
 sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
 follow the input.
 
-Outside CI, `make crossings` ran each block's shortest bench at five crossings of the
-specification's ranges (doc/failures.md, Crossings) on the circuits of f216392 and 15af421, with
-only the core drawn. The rows built before power-down were met at every crossing; the pd and
-wake benches met every row at every crossing, and the stress bench met device_stress only at
-ff_hot_low and body_reverse only at ff_hot_low and ss_hot_rclow. The crossings were not run
-again with the blocks extracted.
+Outside CI, `make crossings` runs each block's shortest bench at five crossings of the
+specification's ranges. It has not been run with the blocks drawn; its figures from the
+circuits with only the core drawn are in doc/failures.md (Crossings).
 
 ## Commands
 
