@@ -132,8 +132,8 @@ patching the block's schematic and layout alike). The offset budget, term by ter
 bench at tt on the schematic, is 0.415 mV for the pair, 0.326 mV for the sinks, 0.239 mV for the
 sources and an estimated 0.109 mV for the current-factor terms (the kit models none, so 1 %·um is
 assumed), 0.590 mV in all; the 30 fixed-seed samples give 0.624 mV, and 300 samples from
-`make montecarlo` on commit 53fb1cf, before the core was compacted, gave 0.587 mV (doc/datasheet.md,
-Offset budget). doc/demo.png shows the
+`make montecarlo` on commit 213dd2b, outside CI, give 0.583 mV (doc/datasheet.md, Offset
+budget). doc/demo.png shows the
 sfdr bench's run at tt from that CI run, plotted as `make demo` plots its own: the held samples
 follow the input.
 
