@@ -150,13 +150,13 @@ at the hold point at tt on the schematic (gm ratios and beta from the operating 
 The input column divides by beta = 0.631. The kit models no current-factor mismatch, so that term
 is an estimate at an assumed 1 % um and is absent from the mismatch run. The 30 fixed-seed
 samples of the offset row give 0.624 mV against the budget's 0.579 mV of VT terms, and
-`make montecarlo` (300 fixed-seed samples at tt, run on commit 53fb1cf before the core was
-compacted, outside CI) gave 0.587 mV, with every sample's offset within -1.56 to 1.51 mV and every output common mode within
-0.802 to 0.812 V. The samples' draws follow the device list, so they moved when the power-down
+`make montecarlo` (300 fixed-seed samples at tt, run on commit 213dd2b, outside CI) gives
+0.583 mV, with every sample's offset within -1.55 to 1.30 mV and every output common mode within
+0.802 to 0.810 V. The samples' draws follow the device list, so they moved when the power-down
 devices went in and again when the other blocks were drawn: the same 30 seeds gave 0.608 mV on
 f216392, 0.664 mV on e22c623, 0.600 mV on 15af421, 0.527 mV on 53fb1cf and 0.624 mV on 213dd2b,
-and 300 samples gave 0.602, 0.587, 0.623 and 0.587 mV on the first four. The first 300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first
-hold after reset was taken by input switches whose boost capacitors had never been charged; the
+and 300 samples gave 0.602, 0.587, 0.623, 0.587 and 0.583 mV on the same commits. The first
+300-sample run, on commit 7c92edd, gave 0.849 mV because one sample's first hold after reset was taken by input switches whose boost capacitors had never been charged; the
 phase drivers were mended (doc/failures.md, item 36) before the later runs.
 
 ## Model

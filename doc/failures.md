@@ -440,7 +440,8 @@ samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 m
     against 66 dB. idd_pd at ff_hot rose from 6.83 to 7.82 uA with the clocks stopped (6.92 to
     7.38 uA with them running): `make pd_budget` on 213dd2b puts the rise in the phase drivers
     (4,385 to 5,371 nA), whose new hold gate of item 55 leaks with the clocks stopped. The
-    30-sample offset sigma reads 0.624 mV (0.527 mV), as the draws follow the device list.
+    30-sample offset sigma reads 0.624 mV (0.527 mV), as the draws follow the device list; 300
+    samples (`make montecarlo` on 213dd2b, outside CI) give 0.583 mV (0.587 mV on 53fb1cf).
 
 ## Crossings
 
