@@ -32,19 +32,23 @@ netlist:
 	iverilog -g2012 -o build/netlist/seq.vvp rtl/seq.sv
 	python3 benches/stress.py saves build/netlist/stress_saves.inc
 
-# The drawn blocks, each in a folder of its own: Magic starts from an empty one, since it would
-# read stale cells back, and two scripts may name a unit cell alike.
-DRAWN := core bootsw sampler bias vcmibuf
+# The drawn blocks, each script in a folder of its own: Magic starts from an empty one, since it
+# would read stale cells back, and two scripts may name a unit cell alike. layout/bias.tcl draws
+# the vcmi buffer too.
+SCRIPTS := core bootsw sampler bias
+DRAWN := $(SCRIPTS) vcmibuf
 layout: netlist
 	rm -rf build/layout && mkdir -p build/layout
-	$(MAKE) --no-print-directory -j 4 $(DRAWN:%=layout-%)
+	$(MAKE) --no-print-directory -j 4 $(SCRIPTS:%=layout-%)
+	@for cell in $(DRAWN); do grep -qs "^$$cell bbox" build/layout/*/magic.log && test -s build/layout/$$cell.gds \
+	  || { echo "no layout for $$cell"; exit 1; }; done
 
 layout-%:
 	rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1
 	@grep -q "^$* bbox" build/layout/$*/magic.log && test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
-	cp build/layout/$*/$*.gds build/layout/$*.gds
+	cp build/layout/$*/*.gds build/layout/
 
 # C-only extractions of the drawn blocks with their parallel fingers merged, for the
 # whole-circuit rows

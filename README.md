@@ -178,7 +178,7 @@ signoff/pending, which `make check` prints at the end.
 | sampler | xschem/sampler.sch; layout/sampler.tcl | bp_p bp_n xp xn outp outn vcmi p1e p1e_b p1 p1_b vdd vss |
 | core = ota + cmfb | xschem/core.sch, ota.sch, cmfb.sch; layout/core.tcl | inp inn outp outn cmfb cmfb_in vbp vbpc vbn vbnc vcmo vbcm p1 p1_b p2 p2_b init vdd vss |
 | bias | xschem/bias.sch; layout/bias.tcl | iref vbp vbpc vbn vbnc vbcm vcmi vdd vss pd |
-| vcmibuf | xschem/vcmibuf.sch; layout/vcmibuf.tcl | iref vbp vcmi cs cs_in vdd vss pd |
+| vcmibuf | xschem/vcmibuf.sch; layout/bias.tcl | iref vbp vcmi cs cs_in vdd vss pd |
 | phases | xschem/phases.sch | phi1 phi2 run init rst_n p1e p1e_b p1d p1d_b p1 p1_b p2 p2_b preset vdd vss pd |
 | seq | rtl/seq.sv (synthesised by flow/) | clk (phi2) rst_n pd run init valid |
 | model | model/rawtrack_sh.sv | real vip vin, phi1 phi2 pd, real outp outn |
@@ -279,10 +279,11 @@ recorded attempts (items 39 to 42).
 
 ## Layout
 
-Every analog block but the phase drivers is drawn, each by a short Magic script in layout/
-that places the kit's own device generators in tiers and wires them with straight metal2
-tracks and metal3 columns, with no router. `make layout` runs the five scripts, each in a
-folder of its own under build/layout, and `make picture` draws doc/CELL_layout.png from each
+Every analog block but the phase drivers is drawn by a short Magic script in layout/ that
+places the kit's own device generators in tiers and wires them with straight metal2 tracks and
+metal3 columns, with no router; layout/bias.tcl draws the bias and the vcmi buffer as two cells
+from one drawing and two sets of tables. `make layout` runs the four scripts, each in a folder of
+its own under build/layout, and `make picture` draws doc/CELL_layout.png from each
 GDS. Each block has its own configuration in signoff/ (DRC in KLayout and Magic, LVS, extraction
 and one row on the block alone at tt, ss_cold, ss_hot and ff_hot).
 
@@ -292,7 +293,7 @@ and one row on the block alone at tt, ss_cold, ss_hot and ff_hot).
 | bootsw (one cell for all four) | layout/bootsw.tcl | 1,750 um2 | boost capacitor beside the switch; the boosted gate on the far side of the channel from in and out | Ron at 0.45 and 1.25 V, signoff/bootsw.toml |
 | sampler | layout/sampler.tcl | 14,534 um2 | Cs units in one common-centroid column with a dummy ring; top and bottom plates on lanes shielded by the grounded dummies; switches mirrored; hold-load units crossed | xp against xn and bp_p against bp_n, signoff/sampler.toml |
 | bias | layout/bias.tcl | 15,176 um2 | vbp sources on one centroid with dummies; sinks symmetric about the iref diode with dummies; the vbcm replica's pair beside its tail | with vcmibuf, signoff/bias.toml |
-| vcmibuf | layout/vcmibuf.tcl | 8,681 um2 | error pair common-centroid with dummies; replica diode beside its source; the divider's nine segments side by side with a dummy at each end | vcmi output resistance, signoff/bias.toml |
+| vcmibuf | layout/bias.tcl | 8,681 um2 | error pair common-centroid with dummies; replica diode beside its source; the divider's nine segments side by side with a dummy at each end | vcmi output resistance, signoff/bias.toml |
 
 The core's tiers stand in three rows: the sinks at the bottom, the pair beside the output stack
 (capacitors, CMFB switches, NMOS and PMOS cascodes) in the middle, and the sources on top. The
@@ -404,7 +405,7 @@ than two.
 | rtl/ | seq.sv, the sequencer |
 | model/ | rawtrack_sh.sv, the real-number model, and its Icarus testbench |
 | flow/ | the ORFS configuration, constraints and script that route seq |
-| layout/ | one script a drawn block (core.tcl, bootsw.tcl, sampler.tcl, bias.tcl, vcmibuf.tcl), the extraction's configuration, the finger merge, the picture script |
+| layout/ | the drawing scripts (core.tcl, bootsw.tcl, sampler.tcl, and bias.tcl for the bias and the vcmi buffer), the extraction's configuration, the finger merge, the picture script |
 | benches/ | one ngspice deck or command bench a row, their post scripts and shared stimulus; logic/ (the sequencer's testbenches); crossings/ |
 | signoff/ | rawtrack.toml (benches, cells, the project's own rows), the drawn blocks' own configurations, schematic.toml, the locked limits, pending |
 | tests/ | unit tests of the measurement, model-fitting, logic-runner and flow-report scripts; cases/, their inputs; faults/, the planted faults |

@@ -309,8 +309,8 @@ extraction in every whole-circuit row.
     from a second vcmibuf instance whose loop the probes could open, while the buffer inside the
     bias drove only the vbcm replica. With the bias simulated from its flat extraction, that copy
     would have stayed a schematic, and no probe can open a loop inside an extracted netlist. Fix:
-    vcmibuf is a cell of its own at the top level (netlist/rawtrack.spice), drawn by
-    layout/vcmibuf.tcl, with its replica output cs and its error pair's input cs_in joined
+    vcmibuf is a cell of its own at the top level (netlist/rawtrack.spice), drawn as a second
+    cell by layout/bias.tcl, with its replica output cs and its error pair's input cs_in joined
     there; the benches that held the bias alone (op, gain, switch, core_offset, pd_budget) place
     it beside the bias, and the assembly now has one buffer, as the chip has.
 50. **Schematic patches stopped reaching the rows.** The planted circuit faults changed
