@@ -255,7 +255,8 @@ on 213dd2b, vcm 0.8 V, clocks stopped in power-down):
 The wake count is more than twice the worst settling after run starts (five periods), and
 doc/wake_cm.png shows the common mode at each corner. The power-down current is 0.011 uA at tt
 and 7.82 uA at ff_hot in the transistor run (CI on 213dd2b, clocks stopped), plus the sequencer's leakage from its Liberty
-(0.24 nA at tt, 0.59 uA at ff, 100 C, 1.95 V); doc/datasheet.md gives the budget block by block.
+(0.24 nA at tt, 0.59 uA at ff, 100 C, 1.95 V, from `make leakage` on the routed netlist of
+commit b4199df, outside CI); doc/datasheet.md gives the budget block by block.
 
 ## Device stress
 
@@ -285,7 +286,8 @@ metal3 columns, with no router; layout/bias.tcl draws the bias and the vcmi buff
 from one drawing and two sets of tables. `make layout` runs the four scripts, each in a folder of
 its own under build/layout, and `make picture` draws doc/CELL_layout.png from each
 GDS. Each block has its own configuration in signoff/ (DRC in KLayout and Magic, LVS, extraction
-and one row on the block alone at tt, ss_cold, ss_hot and ff_hot).
+and one row on the block alone at tt, ss_cold, ss_hot and ff_hot). The areas below are
+signoff's figures in the CI run on 213dd2b.
 
 | block | script | area | matching | own row |
 |---|---|---|---|---|
@@ -304,7 +306,8 @@ net in a stack share their edge, source and drain tracks run over the fingers wh
 are wide enough, and a track runs only from its devices to the lanes beside its stack. The input
 lanes keep next to the pair and the output lanes next to their own stack, and the inputs and
 folding nodes swap tracks every other pair tier, so inp and inn carry equal capacitance (235.04
-and 235.30 fF) and the extraction shows no coupling from an output to either input. Straps that
+and 235.30 fF in the C-only extraction of `make extract` on 213dd2b's core, outside CI) and
+that extraction shows no coupling from an output to either input. Straps that
 carry current are wide: 2 um for the supply, the tail and the folding nodes over the sinks, and
 5 um for vss over the sinks, whose wiring resistance otherwise moved the offset (doc/failures.md,
 item 57). The core was first drawn with its tiers in one column at 76,816 um2; it now takes
@@ -318,13 +321,13 @@ crossed the axis would meet its own image there. The ring of dummies is 4 um dee
 give every outer unit the neighbours that the inner ones have, with both plates on vss. Its
 metal4 forms one grounded ring, the top plates run on metal5 lanes over it and the bottom plates
 on metal2 lanes under it, so a grounded plate lies between every top-plate wire and every
-bottom-plate wire. The extraction shows xp and xn within 0.003 fF of each other, and so are bp_p
-and bp_n.
+bottom-plate wire. The sampler's own row in the CI run on 213dd2b shows xp and xn within
+0.003 fF of each other, and so are bp_p and bp_n.
 
 The bias and the vcmi buffer keep every mirror finger exactly as wide as in the schematic (the
 iref diode 18.67 um, the sinks 14 um, the sources 10 and 15 um), because the kit's models move
 a copy with its finger width: the first cut's 4.67 um units raised the OTA's sink current by
-5.8 % (doc/failures.md). Single-finger devices can't share a centroid, so the sinks stand
+5.7 % (doc/failures.md, item 48). Single-finger devices can't share a centroid, so the sinks stand
 symmetric about the iref diode between dummies, and the vbp sources, with three or two fingers,
 share one centroid.
 
@@ -336,13 +339,15 @@ The whole-circuit rows simulate each block's C-only extraction, and only the pha
 their schematic. Magic extracts every finger as a transistor of its own, 771 in all, and
 `make extract` merges the parallel fingers into one instance each (layout/merge_fingers.py, m
 and the kit's mult set to the finger count), which keeps every capacitance and the kit's
-mismatch scaling and makes the transients about four times faster. The core's own
+mismatch scaling and makes the whole-circuit transients about three times faster (measured
+on the first drawn core). The core's own
 configuration extracts it with wiring resistance for its offset row. Two effects of the
 extraction flow are known and kept (doc/failures.md): Magic writes the drawn transistors
 without the schematic's nrd and nrs (the kit's 0.29/W of diffusion resistance), which matters
-only for the narrow switches; and Magic counts metal4 over metal3 across each MIM unit as well as the MIM
-itself, which adds 262.5 fF (4.4 %) to each side's Cs and 94.6 fF to the hold load, the same
-on both sides.
+only for the narrow switches; and Magic counts metal4 over metal3 across each MIM unit as well
+as the MIM itself, which adds 262.5 fF (4.4 %) to each side's Cs and 94.6 fF to the hold load,
+the same on both sides (the sampler's extraction by `make extract` on 53fb1cf, outside CI; the
+sampler has not changed since).
 
 ## Model
 

@@ -272,7 +272,7 @@ mean current into its own vdd pin; the sum is the pd bench's idd_pd):
 | sampler | 0.002 | 0.002 | 0.026 | 0.026 |
 | core (OTA and CMFB, extracted) | -18.8 | -18.8 | -19.6 | -19.6 |
 | sum of the transistor blocks (idd_pd) | 10.1 | 11.0 | 7,817 | 7,381 |
-| seq, routed, from its Liberty (`make leakage`) | 0.24 | 0.24 | 589 (ff_100C_1v95) | 589 (ff_100C_1v95) |
+| seq, routed, from its Liberty (`make leakage` on b4199df's routed netlist, outside CI) | 0.24 | 0.24 | 589 (ff_100C_1v95) | 589 (ff_100C_1v95) |
 | total | 10.4 | 11.3 | 8,406 | 7,970 |
 
 The core's term is a current out of its vdd pin, about 19 nA at both corners, near the bias
