@@ -8,8 +8,9 @@ Vdd vdd 0 {vdd}
 
 .include $ROOT/benches/clocks.inc
 Vrst rst_ns 0 PWL(0 0 990n 0 991n {vdd})
-* power-down entered in sampling at 9.2 us and left at 10 us; the wake takes the power-up
-* counts, so run starts again at about 16 us
+* power-down entered in sampling at 9.2 us and left at 10 us, at the start of a period with phi2
+* low (a release while phi2 is high fails body_forward; doc/failures.md, item 59); the wake takes
+* the power-up counts, so run starts again at about 16 us
 Vpd pds 0 PWL(0 0 9.2u 0 9.201u {vdd} 10u {vdd} 10.001u 0)
 
 * +0.5 V differential through reset, init and the first hold (period 7), -0.5 V for the next

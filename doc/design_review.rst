@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed (R1 to R10). A second reading o
 four cases (S1 to S4), the first cut was reviewed after it landed (C1 to C7), and the revised
 plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). The built
 specification was then reviewed (D1 to D4), and so was the plan for power-down, device stress and
-the remaining layouts (B1 to B5). A fourth review, with the blocks drawn, added E1 to E5. Each row gives
+the remaining layouts (B1 to B5). A fourth review, with the blocks drawn, added E1 to E5, and a reading of the documents E6. Each row gives
 the failing case, its severity, the fix (or the reason there is none) and the test or run that
 covers it. "Pending" means the part the row needs is not built yet and the item stands in
 ``signoff/pending``.
@@ -219,3 +219,8 @@ covers it. "Pending" means the part the row needs is not built yet and the item 
      - medium
      - the datasheet requires rst_n held low until vdd is within its range (the chip's power-on reset); seq is unchanged
      - row powerup_ramp_valid (benches/powerup_ramp.sp, rst_n released at the end of a 100 us ramp) at ss_cold and ff_hot; the failing case with ``--at por=0``, outside CI
+   * - E6
+     - tt, pd released while phi2 is high: M4 forward biased 471 mV
+     - low
+     - documents require release while phi2 is low; circuit unchanged
+     - body_forward (release with phi2 low); doc/failures.md, item 59

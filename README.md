@@ -90,7 +90,7 @@ The project's own rows, at every corner:
 | vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.1 deg | 66.0 deg, ss_cold | extracted | met |
 | model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.988 mV | 0.988 mV, ss_cold | model, extracted | met |
 | device stress: largest \|VGS\|, \|VGD\| or \|VDS\| in the bootstrapped switches and the sampler, share of max(1.95 V, vdd) | <= 100 % | 97.0 % | 102.6 %, ff_hot | extracted | **missed** (pending) |
-| forward body bias, same devices and run | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted | met |
+| forward body bias, same devices and run, pd released while phi2 is low | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted | met; a release while phi2 is high fails it |
 | reverse body bias, same devices and run, share of max(1.95 V, vdd) | <= 100 % | 94.6 % | 102.1 %, ff_hot | extracted | **missed** (pending) |
 | power-down supply current, clocks running and stopped, tt | <= 1 uA | 0.011 uA | tt only | extracted | met |
 | power-down supply current, every corner | <= 10 uA | 0.011 uA | 7.82 uA, ff_hot, clocks stopped | extracted | met |
@@ -223,7 +223,8 @@ each redrawn cell was compared with the netlist it replaced.
 ## Power-down and wake-up
 
 pd is active high and asynchronous to the clocks, which may stop while it is high and restart at
-any time. It acts at once and needs no clock:
+any time. Release pd while phi2 is low. A release while phi2 is high fails the forward body bias
+row (see Device stress). pd acts at once and needs no clock:
 
 - In the bias cell an inverter makes en = not pd. pd grounds the iref net itself, so the bench's
   10 uA goes straight to vss and every mirror on that net is off, and pulls vbp and vbpc to vdd
@@ -273,7 +274,11 @@ so that M6 holds pgate while M8's channel charge leaves; and a dummy on mid take
 pfet's charge at turn-off. From a release of rst_n or pd until run starts the input and
 top-plate switches are held closed together, so no plate floats while vcmi and the OTA restart
 (a floating bottom plate was pumped above vdd in the wake-up; doc/failures.md, items 42, 47, 54
-and 55). The rows are met at tt, ss_cold and ss_hot. At ff_hot the bound is vdd itself, which
+and 55). The rows are met at tt, ss_cold and ss_hot. These figures hold for pd released while
+phi2 is low. A release while phi2 is high fails the forward body bias row: p2 rises with phi2_en
+before the released state raises p1d, so the input and flip switches conduct together for a
+moment, the input switches' boost capacitors lose charge, and at their first turn-off M4's drain
+junction is forward biased (doc/failures.md, item 59). At ff_hot the bound is vdd itself, which
 the switch holds across M2, M5 and M7 by design, and the phase drivers' own edges overshoot vdd by
 30 to 70 mV; both rows stay open there in signoff/pending with their figures after three
 recorded attempts (items 39 to 42).

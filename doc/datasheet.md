@@ -45,7 +45,7 @@ and stay open in signoff/pending; see Device stress. The source column says what
 | outp, outn | out | held differential output; outp - outn follows vip - vin |
 | phi1, phi2 | in | non-overlapping clock phases: sample in phi1, hold in phi2 |
 | rst_n | in | active-low reset, asserted asynchronously, released through a two-flop synchroniser |
-| pd | in | active-high power-down, asynchronous, needs no clock; released through the same synchroniser |
+| pd | in | active-high power-down, asynchronous, needs no clock; released through the same synchroniser. Release pd while phi2 is low. A release while phi2 is high fails the forward body bias row (see Device stress). |
 | iref | in | 10 uA bias current; the pin is grounded inside in power-down, so the reference's current goes to vss |
 | vcmref | in | output common-mode reference, 0.8 V; outp and outn rest at it in power-down |
 | valid | out | high once the output common mode has settled after reset or a wake; falls within 3 ns of pd rising |
@@ -99,7 +99,7 @@ frequencies, added in power to the held output's noise in hold.
 | vcmi buffer loop phase margin, track and hold loads | >= 60 deg | 66.1 deg | 66.0 deg, ss_cold | extracted |
 | model comparison with the gain error raised by 0.2 % | > 0.5 mV (must fail) | 0.988 mV | 0.988 mV, ss_cold | model and extracted |
 | device stress, largest \|VGS\|, \|VGD\| or \|VDS\|, share of max(1.95 V, vdd) | <= 100 % | 97.0 % | **102.6 %, ff_hot (missed)** | extracted |
-| forward body bias | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted |
+| forward body bias, pd released while phi2 is low (a release while phi2 is high fails it) | <= 300 mV | 195.7 mV | 195.7 mV, tt | extracted |
 | reverse body bias, share of max(1.95 V, vdd) | <= 100 % | 94.6 % | **102.1 %, ff_hot (missed)** | extracted |
 | power-down supply current, clocks running and stopped | <= 1 uA at tt | 0.010 to 0.011 uA | tt only | extracted |
 | power-down supply current, every corner | <= 10 uA | 0.011 uA | 7.82 uA, ff_hot, clocks stopped | extracted |
@@ -239,8 +239,8 @@ setup and hold, which is hold at both.
 
 ## Power-down
 
-pd is asynchronous and needs no clock. An inverter in the bias cell makes en = not pd. In
-power-down:
+pd is asynchronous and needs no clock; release it while phi2 is low (see Pins). An inverter in
+the bias cell makes en = not pd. In power-down:
 
 - the iref net is grounded by a switch, so the 10 uA from the reference goes straight to vss and
   every mirror on that net is off; the iref pin sits at 22 mV at tt (40 mV at ss_hot), far below vdd;
@@ -335,6 +335,12 @@ below vdd at the high supply and slower driver edges would meet the bound there.
 floating bottom plate, which set the figure at the other corners once the blocks were
 extracted, is gone: from a release of rst_n or pd until run starts the input and top-plate
 switches are held closed together (item 55).
+
+These figures hold for pd released while phi2 is low; the stress bench releases it at the start
+of a period, as phi1 rises. A release while phi2 is high fails the forward body bias row: p2
+rises with phi2_en before the released state raises p1d, so the input and flip switches conduct
+together for a moment, the input switches' boost capacitors lose charge, and at their first
+turn-off M4's drain junction is forward biased (doc/failures.md, item 59).
 
 ## Area
 

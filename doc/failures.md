@@ -443,6 +443,24 @@ samples (`make montecarlo` on 53fb1cf, outside CI) give 0.587 mV against 0.623 m
     30-sample offset sigma reads 0.624 mV (0.527 mV), as the draws follow the device list; 300
     samples (`make montecarlo` on 213dd2b, outside CI) give 0.583 mV (0.587 mV on 53fb1cf).
 
+## Release of pd
+
+59. **The forward body bias row was claimed for any release of pd.** The README and the datasheet
+    gave body_forward as met (195.7 mV worst) and pd as asynchronous, with no word on when it may
+    be released; the stress and wake benches release pd at the start of a period, as phi1 rises.
+    A whole-circuit case reported with the finding (extracted blocks, phases from its schematic,
+    tt, pd raised and released 700 ns into a period, while phi2 is high; not run again here)
+    read 471 mV on xswip's M4 at vcm 0.8 V and 466 mV at vcm 1.0 V against 300 mV, and 14 mV with
+    the release in phi1 or in either gap. Cause: phi2_en = phi2 and en rises as pd falls; pd had
+    held p1e, p1d and p1 low, so t = nor(p1e, p1d, p1) is high and p2 starts to rise, while p2_pd
+    falls and the released state raises p1d. Each pulls the other down only after both have been
+    high for about a nanosecond, so the input and flip switches conduct together, the input
+    switches' boost capacitors lose charge into the flip path, and at their first turn-off the
+    top plate falls below vdd and forward-biases M4's drain junction. The first held sample after
+    valid is still right. Fix: documents only, the circuit is unchanged; the pin table, the
+    power-down and device stress sections and the row's conditions say to release pd while phi2
+    is low.
+
 ## Crossings
 
 Before the corners were taken as closed, `make crossings` ran each block's shortest bench once
