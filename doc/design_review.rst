@@ -5,9 +5,9 @@ The plan was reviewed before any circuit existed (R1 to R10). A second reading o
 four cases (S1 to S4), the first cut was reviewed after it landed (C1 to C7), and the revised
 plan, which brought in the ``vcmref`` input, was reviewed once more (A1 to A5). The built
 specification was then reviewed (D1 to D4), and so was the plan for power-down, device stress and
-the remaining layouts (B1 to B5). A fourth review, with the blocks drawn, added E1 to E5, and a reading of the documents E6. Each row gives
-the failing case, its severity, the fix (or the reason there is none) and the test or run that
-covers it. "Pending" means the part the row needs is not built yet and the item stands in
+the remaining layouts (B1 to B5). A fourth review, with the blocks drawn, added E1 to E5, and a
+reading of the documents added E6. Each row gives the failing case, its severity, the fix (or the
+reason there is none) and the test or run that covers it. "Pending" means the part the row needs is not built yet and the item stands in
 ``signoff/pending``.
 
 .. list-table::
